@@ -1,0 +1,10 @@
+* Deck that runs but asks for a vector that does not exist; ngspice exits 0.
+v1 a 0 dc 1
+r1 a 0 1k
+.control
+set num_threads=1
+op
+wrdata missing_vector.txt v(zz)
+quit
+.endc
+.end
