@@ -44,18 +44,6 @@ proc op_lines {} {
     return $out
 }
 
-# Every expected OPFIG line must be there, once, as a number.
-proc read_opfigs {log names} {
-    set f [open $log r]; set text [read $f]; close $f
-    set figs [dict create]
-    foreach name $names {
-        set found [regexp -all -inline -line "^OPFIG $name (\\S+)\\s*\$" $text]
-        if {[llength $found] != 2} { error "the log $log holds no single 'OPFIG $name' line" }
-        dict set figs $name [::measure::num [lindex $found 1] $name]
-    }
-    return $figs
-}
-
 ::bench::setup
 set f0 $::bench::f0
 
@@ -97,7 +85,7 @@ set np [::measure::read_wrdata [file join $dir rf_noise_p.txt]]
 set nf [::measure::nf_db [lindex [::measure::vec $nd inoise_spectrum] 0] 50.0]
 set cg_diff [lindex [::measure::vec $nd $cg] 0]
 set cg_p [lindex [::measure::vec $np $cg] 0]
-set op [read_opfigs [file join $dir rf_main.log] $::opnames]
+set op [::bench::read_tagged [file join $dir rf_main.log] OPFIG $::opnames]
 
 ::bench::figure code $code
 ::bench::figure rezin_untrimmed_ohm $untrimmed

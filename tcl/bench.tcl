@@ -91,6 +91,22 @@ proc ::bench::trim {} {
     return [::trim::search ::bench::rezin_at -target $trim_target -lo 45.0 -hi 55.0]
 }
 
+# Figures that a deck echoes into its log as "TAG name value": a dict of each
+# name in names. Every name must be there exactly once, as a finite number.
+proc ::bench::read_tagged {log tag names} {
+    if {![file isfile $log]} { error "log not found: $log" }
+    set f [open $log r]; set text [read $f]; close $f
+    set figs [dict create]
+    foreach name $names {
+        set found [regexp -all -inline -line "^$tag [string map {. \\.} $name] (\\S+)\\s*\$" $text]
+        if {[llength $found] != 2} {
+            error "the log $log holds [expr {[llength $found]/2}] lines '$tag $name', not one"
+        }
+        dict set figs $name [::measure::num [lindex $found 1] $name]
+    }
+    return $figs
+}
+
 # Print one figure as the sign-off reads it: "name = number".
 proc ::bench::figure {name value} {
     puts [format "%s = %.6g" $name [::measure::num $value $name]]

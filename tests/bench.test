@@ -1,0 +1,96 @@
+# bench.test -- tests of tcl/bench.tcl, what the command benches share.
+#
+# Covers: reading tagged figures from a deck's log (a known answer, a missing,
+# doubled or garbled line), the refusal to run outside signoff's environment,
+# the deck text (includes in order, the code and the corner's temperature), and
+# the printed figure format. Logs and files are written under the system temp
+# folder. Not covered: the simulations themselves (the rf and tone benches run
+# them at every corner under signoff).
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] tcl bench.tcl]
+set tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    lentacal-bench-test-[pid]]
+file mkdir $tmpdir
+
+proc write {name text} {
+    set path [file join $::tmpdir $name]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+    return $path
+}
+
+set good [write good.log "Doing analysis at TEMP = 27.000000\nOPFIG gm_cg_ms 16.99\nOPFIG v_x 0.39036\nOPFIG margin_src_v -0.0173\nNote: done\n"]
+
+test tagged-known {figures come back by name, signs kept} -body {
+    set d [::bench::read_tagged $good OPFIG {gm_cg_ms v_x margin_src_v}]
+    list [dict get $d gm_cg_ms] [dict get $d v_x] [dict get $d margin_src_v]
+} -result {16.99 0.39036 -0.0173}
+
+test tagged-missing {a name the log does not hold fails} -body {
+    ::bench::read_tagged $good OPFIG {gm_cg_ms vg_cg}
+} -returnCodes error -match glob -result {*0 lines 'OPFIG vg_cg'*}
+
+test tagged-twice {a name echoed twice fails} -body {
+    ::bench::read_tagged [write twice.log "OPFIG v_x 0.39\nOPFIG v_x 0.40\n"] OPFIG {v_x}
+} -returnCodes error -match glob -result {*2 lines*}
+
+test tagged-garbled {a figure cut by another message fails} -body {
+    list [catch {::bench::read_tagged [write cut.log "OPFIG v_x 0.4022Note: Starting dynamic gmin stepping\n"] OPFIG {v_x}}] \
+        [catch {::bench::read_tagged [write cut2.log "OPFIG v_x 0.40Note:\n"] OPFIG {v_x}} msg] $msg
+} -match glob -result {1 1 *not a finite number*}
+
+test tagged-prefix {a longer name does not stand in for a shorter one} -body {
+    ::bench::read_tagged [write prefix.log "OPFIG v_x_extra 1.0\n"] OPFIG {v_x}
+} -returnCodes error -match glob -result {*0 lines*}
+
+test tagged-no-log {a missing log fails} -body {
+    ::bench::read_tagged [file join $tmpdir nothing.log] OPFIG {v_x}
+} -returnCodes error -match glob -result {log not found*}
+
+test setup-outside-signoff {without signoff's variables the bench refuses to run} -setup {
+    foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} { unset -nocomplain env($v) }
+} -body {
+    ::bench::setup
+} -returnCodes error -match glob -result {SIGNOFF_HEADER is not set*}
+
+test setup-missing-file {a header that is not there fails} -setup {
+    set env(SIGNOFF_HEADER) [file join $tmpdir no_header.spice]
+    set env(SIGNOFF_NETLIST) $good
+    set env(SIGNOFF_DIR) $tmpdir
+    set env(SIGNOFF_TEMP) 27
+} -body {
+    ::bench::setup
+} -returnCodes error -match glob -result {SIGNOFF_HEADER names no file*}
+
+test setup-garbled-temp {a garbled temperature fails} -setup {
+    set env(SIGNOFF_HEADER) $good
+    set env(SIGNOFF_NETLIST) $good
+    set env(SIGNOFF_DIR) $tmpdir
+    set env(SIGNOFF_TEMP) 27C
+} -body {
+    ::bench::setup
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test deck-text {the deck includes header, cells, hierarchy and fixture in order, with code and tcorner} -setup {
+    set env(SIGNOFF_HEADER) /h/header.spice
+    set env(SIGNOFF_NETLIST) /h/cells.spice
+    set env(SIGNOFF_TEMP) -20
+} -body {
+    set text [::bench::deck_text "t" 22 {"VSRC SRC 0 dc 0" "VSUP SUP 0 dc {vdd}"} {"op"}]
+    set order {}
+    foreach key {header.spice cells.spice lentacal_core.spice lentacal.spice env.sp VSRC .control op .endc} {
+        lappend order [string first $key $text]
+    }
+    list [expr {$order eq [lsort -integer $order] && [lindex $order 0] >= 0}] \
+        [regexp -line {^\.param code=22 tcorner=-20 vcm=0$} $text]
+} -result {1 1}
+
+test figure-format {a figure prints as name = number; a garbled value fails} -body {
+    list [::bench::figure av_db 10.6129] [catch {::bench::figure av_db nan}]
+} -output "av_db = 10.6129\n" -result {{} 1}
+
+file delete -force $tmpdir
+cleanupTests

@@ -114,6 +114,17 @@ of tt in benches/bias.sp, ss/1.08 V/85 C), where the plan expected it to fall.
     through its own 20 pF (CR2), and R3, R4 (~10 kohm) set both outputs' DC: 54 to 66 uA a
     side at every corner (outdc bench, run S1).
 
+## Where the cells differ from the plan
+
+- R3 and R4 (the outputs' DC returns, ~10 kohm each) are narrow rppd (0.5 x 19 um), not
+  built from the 2 x 1.5 um unit: 43 units a side would set only a DC level, and their
+  shunt on the 150 ohm mixer is 1.5%, so they take no part in the R1/R2 ratio that the
+  common-centroid array has to hold. R1 (4 units) and R2 (1 unit) are the array's.
+- M_SRC and M_BLD carry rppd source degeneration (failure 4), and their bias diodes in
+  lentacal_bias carry the same degeneration scaled by the unit count.
+- OUTN has its own DC return R4 and R2 returns through CR2 (failure 12); the plan had R2
+  to VSS directly.
+
 ## Open, for closing the corners
 
 - At 1.08 V the stack of R1, M_CG and M_SRC with its degeneration does not fit: run S1
