@@ -80,6 +80,17 @@ Tcl 8.6 with tcllib, and the IHP SG13G2 kit under $PDK_ROOT). Its last line is t
 verdict, and only **SIGNOFF PASS** is signed off: SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, which is the case today.
 
+## Sign-off structure
+
+signoff/lentacal.toml (kind models) includes the locked limits unchanged and lists the four
+leaf cells as schematics; every row runs there today. Once the signal core is drawn,
+lentacal_core is listed with its layout in place of cg, cs and load, the nf, s11, gain and
+balance rows run the rf bench on the extracted lentacal_core at every corner without the
+schematic cells of spice/lentacal_core.spice, the trim row stays on schematic
+transistors, and signoff/lentacal_core.toml (kind analog) judges the core's DRC, LVS and
+extraction with one row of its own (lentacal specification, sections 4 and 8). Until then
+that part stands in signoff/pending.
+
 ## Files
 
 - xschem/: the four leaf cells, one block a file (lentacal_bias, lentacal_cg, lentacal_cs,
