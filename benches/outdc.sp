@@ -1,11 +1,7 @@
-* lentacal outputs at DC: the current each output draws from a mixer biased at 0.6 V
-* A passive mixer whose switches conduct DC into a baseband amplifier with a 0.6 V
-* common mode holds OUTP and OUTN at 0.6 V through its 150 ohm. The outputs are
-* AC-coupled, so each should draw almost nothing, and the same on both sides.
-.include ../spice/lentacal_core.spice
+* lentacal outputs at dc: the current each draws from a mixer holding it at 0.6 V
+.include ../spice/lentacal_core_est.spice
 .include ../spice/lentacal.spice
-* tcorner only sets the source's noise temperature; this deck has no noise analysis.
-.param tcorner=27 code=14 vcm=0.6
+.param tcorner=27 code=14 vcm=0.6 iref=10u tiref=0
 .include env.sp
 VSRC SRC 0 dc 0
 VSUP SUP 0 dc {vdd}

@@ -1,23 +1,14 @@
-# rf.tcl -- the rf bench of lentacal (a command bench: signoff runs it once a
-# corner and once a mismatch sample, in the project's root).
-#
-# 1. The trim procedure (tcl/trim.tcl) at this corner, on this netlist.
-# 2. At the code it finds: .op (the design-note figures), .ac from 2.40 to
-#    2.48 GHz (Re(Zin), S11, gain, balance), .noise at 2.44 GHz (NF against a
-#    290 K source, and the CG device's noise at one output and at the difference).
-# Figures go to stdout as "name = number"; ngspice's own output goes to logs
-# in SIGNOFF_DIR. Any failed simulation or unreadable figure exits non-zero.
-
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 source [file join [file dirname [info script]] .. tcl trim.tcl]
 
-# The operating-point figures, echoed into the log as "OPFIG name value".
+# operating-point figures, echoed as "OPFIG name value"
 proc op_lines {} {
     set n {@n.xdut.xcore.xcg.xmcg.nsg13_lv_nmos}
     set s {@n.xdut.xcore.xcg.xmsrc.nsg13_lv_nmos}
     set b {@n.xdut.xcore.xcg.xmbld.nsg13_lv_pmos}
     set cn {@n.xdut.xcore.xcs.xmcsn.nsg13_lv_nmos}
     set cp {@n.xdut.xcore.xcs.xmcsp.nsg13_lv_pmos}
+    set k {@n.xdut.xbias.xmbsk.nsg13_lv_nmos}
     set lets [list \
         "gm_cg_ms = 1e3*(${n}\[gm\]+${n}\[gmb\])" \
         "gm_cs_ms = 1e3*(${cn}\[gm\]+${cp}\[gm\])" \
@@ -30,10 +21,13 @@ proc op_lines {} {
         "v_csd = v(xdut.xcore.csd)" \
         "vg_cg = v(xdut.vg_cg)" \
         "vdd_minus_vg_cg = v(vdd)-v(xdut.vg_cg)" \
+        "r1_drop_v = v(vdd)-v(xdut.xcore.cgd)" \
         "margin_cg_v = ${n}\[vds\]-${n}\[vdss\]" \
         "margin_src_v = ${s}\[vds\]-${s}\[vdss\]" \
         "margin_bld_v = abs(${b}\[vds\])-abs(${b}\[vdss\])" \
-        "margin_csn_v = ${cn}\[vds\]-${cn}\[vdss\]"]
+        "margin_csn_v = ${cn}\[vds\]-${cn}\[vdss\]" \
+        "margin_csp_v = abs(${cp}\[vds\])-abs(${cp}\[vdss\])" \
+        "margin_bsk_v = ${k}\[vds\]-${k}\[vdss\]"]
     set out {}
     set ::opnames {}
     foreach l $lets {
@@ -46,21 +40,28 @@ proc op_lines {} {
 
 ::bench::setup
 set f0 $::bench::f0
+set drawn [::bench::core_drawn $::env(SIGNOFF_NETLIST)]
 
-# 1. Trim at this corner.
+# trim at this corner
 set untrimmed [::bench::rezin_at 14]
 set trim [::bench::trim]
 set code [dict get $trim code]
 
-# 2. The amplifier at that code.
+# the amplifier at that code; device probes only on the schematic, since
+# extraction renumbers devices
 set cg {onoise_n.xdut.xcore.xcg.xmcg.nsg13_lv_nmos}
-set control [list "op" {*}[op_lines] \
-    "ac lin 9 2.40e9 2.48e9" "let iin = -i(vsrc)" \
+set control [list "op"]
+if {!$drawn} { lappend control {*}[op_lines] }
+lappend control "ac lin 9 2.40e9 2.48e9" "let iin = -i(vsrc)" \
     "wrdata rf_ac.txt v(rfin) v(ant) iin v(outp) v(outn)" \
-    "noise v(outp,outn) vsrc lin 1 $f0 $f0 1" \
-    "wrdata rf_noise_diff.txt inoise_spectrum onoise_spectrum $cg" \
-    "noise v(outp) vsrc lin 1 $f0 $f0 1" \
-    "wrdata rf_noise_p.txt onoise_spectrum $cg"]
+    "noise v(outp,outn) vsrc lin 1 $f0 $f0 1"
+if {$drawn} {
+    lappend control "wrdata rf_noise_diff.txt inoise_spectrum onoise_spectrum"
+} else {
+    lappend control "wrdata rf_noise_diff.txt inoise_spectrum onoise_spectrum $cg" \
+        "noise v(outp) vsrc lin 1 $f0 $f0 1" \
+        "wrdata rf_noise_p.txt onoise_spectrum $cg"
+}
 set dir [::bench::run rf_main [::bench::deck_text "lentacal rf bench at code $code" $code [::bench::ac_sources] $control]]
 
 set ac [::measure::read_wrdata [file join $dir rf_ac.txt]]
@@ -79,13 +80,8 @@ set zin [::measure::zin $vin $iin]
 set yin [::measure::cdiv {1 0} $zin]
 set vdiff [list [expr {[lindex $vp 0] - [lindex $vn 0]}] [expr {[lindex $vp 1] - [lindex $vn 1]}]]
 set bal [::measure::balance $vp $vn]
-
 set nd [::measure::read_wrdata [file join $dir rf_noise_diff.txt]]
-set np [::measure::read_wrdata [file join $dir rf_noise_p.txt]]
 set nf [::measure::nf_db [lindex [::measure::vec $nd inoise_spectrum] 0] 50.0]
-set cg_diff [lindex [::measure::vec $nd $cg] 0]
-set cg_p [lindex [::measure::vec $np $cg] 0]
-set op [::bench::read_tagged [file join $dir rf_main.log] OPFIG $::opnames]
 
 ::bench::figure code $code
 ::bench::figure rezin_untrimmed_ohm $untrimmed
@@ -96,8 +92,15 @@ set op [::bench::read_tagged [file join $dir rf_main.log] OPFIG $::opnames]
 ::bench::figure bal_phase_deg [dict get $bal phase_deg]
 ::bench::figure nf_db $nf
 ::bench::figure c_rfin_ff [expr {[lindex $yin 1]/(2*$::measure::pi*$f0)*1e15}]
-# The CG device's noise at the differential output against its noise at OUTP
-# alone: 0 dB with no cancellation, negative where the CS path cancels it.
-::bench::figure cancel_db [expr {20*log10($cg_diff/$cg_p)}]
-dict for {name value} $op { ::bench::figure $name $value }
+if {!$drawn} {
+    # cg noise at the difference against its noise at outp alone: negative
+    # where the cs path cancels it
+    set np [::measure::read_wrdata [file join $dir rf_noise_p.txt]]
+    set cg_diff [lindex [::measure::vec $nd $cg] 0]
+    set cg_p [lindex [::measure::vec $np $cg] 0]
+    ::bench::figure cancel_db [expr {20*log10($cg_diff/$cg_p)}]
+    dict for {name value} [::bench::read_tagged [file join $dir rf_main.log] OPFIG $::opnames] {
+        ::bench::figure $name $value
+    }
+}
 ::bench::figure sim_runs $::bench::runs

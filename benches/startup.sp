@@ -1,16 +1,7 @@
 * lentacal start-up: the supply ramps from 0 to {vdd} in {tramp} at trim code {code}
-* The operating point comes first: it is the live point that the supply current must
-* settle to, and the post script (benches/startup_post.tcl) refuses it below 1 mA, so
-* a core that never starts cannot pass by settling to its dead state. IREF ramps with
-* the supply (benches/env.sp). settle_us is the time from the supply's 90% point until
-* the supply current stays within 2% of the operating point's; the whole window where
-* the run's end is not within 2%.
-.include ../spice/lentacal_core.spice
+.include ../spice/lentacal_core_est.spice
 .include ../spice/lentacal.spice
-* tcorner only sets the source's noise temperature; this deck has no noise analysis.
-.param tcorner=27
-* The mixer returns its inputs to VSS.
-.param vcm=0
+.param tcorner=27 vcm=0 iref=10u tiref=0
 .param tramp=10u code=14
 .include env.sp
 VSRC SRC 0 dc 0
@@ -20,6 +11,7 @@ VSUP SUP 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* the live operating point that the supply current must settle to
 op
 let iop_ma = -1e3*i(vsup)
 echo "iop_ma = $&iop_ma"

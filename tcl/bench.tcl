@@ -1,14 +1,3 @@
-# bench.tcl -- what the lentacal command benches share: the deck around the
-# whole amplifier, one ngspice run per deck, and the trim evaluation.
-#
-# A command bench runs in the project's root with the sign-off environment:
-#   SIGNOFF_HEADER   models, temperature, seed and .param vdd of the corner
-#   SIGNOFF_NETLIST  the leaf cells (the xschem netlists)
-#   SIGNOFF_DIR      the run's folder, where every deck and file goes
-#   SIGNOFF_TEMP     the corner's temperature in C (for the 290 K source)
-# The deck includes those two files, then the hand-written hierarchy
-# (spice/lentacal_core.spice, spice/lentacal.spice) and benches/env.sp.
-
 package require Tcl 8.6
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -19,7 +8,6 @@ namespace eval ::bench {
     variable runs 0
 }
 
-# Read the sign-off environment; a missing variable or file is an error.
 proc ::bench::setup {} {
     variable env_vars
     foreach name $env_vars {
@@ -34,25 +22,31 @@ proc ::bench::setup {} {
     ::measure::num $::env(SIGNOFF_TEMP) SIGNOFF_TEMP
 }
 
-# The deck's text: includes, parameters, the sources and the control block.
-#   sources  the lines that define VSRC (node SRC) and VSUP (node SUP)
-#   control  the lines inside .control (set num_threads=1 comes first)
+# An extracted lentacal_core comes in the netlist itself; the hand-written
+# hierarchy is included only when the netlist holds the leaf schematics.
+proc ::bench::core_drawn {netlist} {
+    if {![file isfile $netlist]} { error "netlist not found: $netlist" }
+    set f [open $netlist r]; set text [read $f]; close $f
+    return [regexp -nocase -line {^\s*\.subckt\s+lentacal_core\s} $text]
+}
+
 proc ::bench::deck_text {title code sources control} {
     variable root
     set lines [list "* $title" \
         ".include \"$::env(SIGNOFF_HEADER)\"" \
-        ".include \"$::env(SIGNOFF_NETLIST)\"" \
-        ".include \"$root/spice/lentacal_core.spice\"" \
-        ".include \"$root/spice/lentacal.spice\"" \
-        ".param code=$code tcorner=$::env(SIGNOFF_TEMP) vcm=0" \
+        ".include \"$::env(SIGNOFF_NETLIST)\""]
+    if {![core_drawn $::env(SIGNOFF_NETLIST)]} {
+        lappend lines ".include \"$root/spice/lentacal_core_est.spice\""
+    }
+    lappend lines ".include \"$root/spice/lentacal.spice\"" \
+        ".param code=$code tcorner=$::env(SIGNOFF_TEMP) vcm=0 iref=10u tiref=0" \
         ".include \"$root/benches/env.sp\"" \
         {*}$sources \
         ".control" "set num_threads=1" "set wr_vecnames" "set wr_singlescale" \
-        {*}$control ".endc" ".end"]
+        {*}$control ".endc" ".end"
     return [join $lines \n]\n
 }
 
-# Write the deck into SIGNOFF_DIR as NAME.sp, run it, return the folder.
 proc ::bench::run {name text} {
     variable runs
     set deck [file join $::env(SIGNOFF_DIR) $name.sp]
@@ -64,14 +58,12 @@ proc ::bench::run {name text} {
     return $::env(SIGNOFF_DIR)
 }
 
-# The supply held at the corner's vdd and the antenna's small-signal source.
 proc ::bench::ac_sources {} {
     return [list "VSRC SRC 0 dc 0 ac 1" "VSUP SUP 0 dc {vdd}"]
 }
 
-# Re(Zin) at the die pad, 2.44 GHz, at one trim code: the evaluation that the
-# trim procedure calls. Zin = v(RFIN) / (current into RFIN from the bond wire),
-# and that current is -i(VSRC).
+# Re(Zin) looks into RFIN from the bond wire, pad included; the current into
+# RFIN is -i(VSRC).
 proc ::bench::rezin_at {code} {
     variable f0
     set name trim_code$code
@@ -82,17 +74,17 @@ proc ::bench::rezin_at {code} {
     return [::measure::rezin [lindex [::measure::vec $data v(rfin)] 0] [lindex [::measure::vec $data iin] 0]]
 }
 
-# The trim procedure on this netlist at this corner (tcl/trim.tcl). The target
-# sits below the window's centre: Re(Zin) falls as gm_CG rises, so 47 ohm buys
-# gain and still leaves 2 ohm, ~3 codes, to the 45 ohm edge.
-variable ::bench::trim_target 47.0
+# Re(Zin) falls as gm_CG rises, and the match sits close to the capacitance
+# wall, so a target under the window's centre buys gain and distance from the
+# wall; a trim step is 0.7 to 0.9 ohm, so 46 ohm lands at least 0.5 ohm
+# inside the 45 ohm edge.
+variable ::bench::trim_target 46.0
 proc ::bench::trim {} {
     variable trim_target
     return [::trim::search ::bench::rezin_at -target $trim_target -lo 45.0 -hi 55.0]
 }
 
-# Figures that a deck echoes into its log as "TAG name value": a dict of each
-# name in names. Every name must be there exactly once, as a finite number.
+# Every name must be in the log exactly once, as a finite number.
 proc ::bench::read_tagged {log tag names} {
     if {![file isfile $log]} { error "log not found: $log" }
     set f [open $log r]; set text [read $f]; close $f
@@ -107,7 +99,6 @@ proc ::bench::read_tagged {log tag names} {
     return $figs
 }
 
-# Print one figure as the sign-off reads it: "name = number".
 proc ::bench::figure {name value} {
     puts [format "%s = %.6g" $name [::measure::num $value $name]]
 }

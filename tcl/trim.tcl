@@ -1,15 +1,3 @@
-# trim.tcl -- input-match trim of the lentacal LNTA.
-#
-# A 5-bit code (0..31) sets the bias current I_T = I_core (26 + code)/40.
-# More current raises the common-gate transconductance, so Re(Zin) at
-# 2.44 GHz falls as the code rises.  ::trim::search finds the code that
-# puts Re(Zin) nearest the target by successive approximation from the MSB,
-# then takes the nearer of the final code c and c+1.
-#
-# Evaluations: five SAR trials, plus code 0 when every trial is dropped.
-# The neighbour c+1 (c < 31, c > 0) is always one of the SAR trials, so at
-# most 6 evaluations are made.
-
 package require Tcl 8.6
 
 namespace eval ::trim {
@@ -17,12 +5,8 @@ namespace eval ::trim {
     variable nbits 5
 }
 
-# search evaluate ?-target 50.0? ?-lo 45.0? ?-hi 55.0?
-#   evaluate  command prefix; {*}$evaluate $code returns Re(Zin) in ohm
-# Returns a dict: code, rezin_ohm, evaluated (list of {code re_ohm} pairs in
-# the order they were evaluated).  Errors if Re(Zin) does not strictly fall
-# with the code over the evaluated codes, if the chosen code lands outside
-# [lo, hi], or if evaluate returns anything but a finite number.
+# The code sets I_T = I_unit (12 + code), and Re(Zin) falls as it rises.
+# Successive approximation from the msb, then the nearer of c and c + 1.
 proc ::trim::search {evaluate args} {
     variable nbits
     set opt [dict create -target 50.0 -lo 45.0 -hi 55.0]
@@ -71,8 +55,6 @@ proc ::trim::search {evaluate args} {
     dict create code $best rezin_ohm $rbest evaluated $evaluated
 }
 
-# Eval evaluate code seenVar -- Re(Zin) at code, evaluated only once; the
-# dict seen (code -> Re) keeps the order of evaluation.
 proc ::trim::Eval {evaluate code seenVar} {
     upvar 1 $seenVar seen
     if {![dict exists $seen $code]} {
@@ -81,7 +63,6 @@ proc ::trim::Eval {evaluate code seenVar} {
     dict get $seen $code
 }
 
-# Num x what -- x as a finite double (plain decimal), else an error.
 proc ::trim::Num {x what} {
     set s [string trim $x]
     if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $s]

@@ -1,12 +1,3 @@
-# bench.test -- tests of tcl/bench.tcl, what the command benches share.
-#
-# Covers: reading tagged figures from a deck's log (a known answer, a missing,
-# doubled or garbled line), the refusal to run outside signoff's environment,
-# the deck text (includes in order, the code and the corner's temperature), and
-# the printed figure format. Logs and files are written under the system temp
-# folder. Not covered: the simulations themselves (the rf and tone benches run
-# them at every corner under signoff).
-
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -76,17 +67,32 @@ test setup-garbled-temp {a garbled temperature fails} -setup {
 
 test deck-text {the deck includes header, cells, hierarchy and fixture in order, with code and tcorner} -setup {
     set env(SIGNOFF_HEADER) /h/header.spice
-    set env(SIGNOFF_NETLIST) /h/cells.spice
+    set env(SIGNOFF_NETLIST) [write cells.spice ".subckt lentacal_cg VDD VSS RFIN X CGD VG_CG VB_CS VB_BLD\n.ends\n"]
     set env(SIGNOFF_TEMP) -20
 } -body {
     set text [::bench::deck_text "t" 22 {"VSRC SRC 0 dc 0" "VSUP SUP 0 dc {vdd}"} {"op"}]
     set order {}
-    foreach key {header.spice cells.spice lentacal_core.spice lentacal.spice env.sp VSRC .control op .endc} {
+    foreach key {header.spice cells.spice lentacal_core_est.spice lentacal.spice env.sp VSRC .control op .endc} {
         lappend order [string first $key $text]
     }
     list [expr {$order eq [lsort -integer $order] && [lindex $order 0] >= 0}] \
-        [regexp -line {^\.param code=22 tcorner=-20 vcm=0$} $text]
+        [regexp -line {^\.param code=22 tcorner=-20 vcm=0 iref=10u tiref=0$} $text]
 } -result {1 1}
+
+test deck-text-drawn {an extracted lentacal_core in the netlist replaces the hand-written hierarchy} -setup {
+    set env(SIGNOFF_HEADER) /h/header.spice
+    set env(SIGNOFF_NETLIST) [write extracted.spice "* x\n.SUBCKT lentacal_core RFIN OUTP OUTN VG_CG VB_CS VB_BLD VB_CSN VDD VSS\n.ENDS\n"]
+    set env(SIGNOFF_TEMP) 27
+} -body {
+    set text [::bench::deck_text "t" 14 {} {"op"}]
+    list [string first lentacal_core_est.spice $text] [expr {[string first lentacal.spice $text] > 0}]
+} -result {-1 1}
+
+test deck-text-no-netlist {a netlist that is not there fails} -setup {
+    set env(SIGNOFF_NETLIST) [file join $tmpdir none.spice]
+} -body {
+    ::bench::deck_text "t" 14 {} {"op"}
+} -returnCodes error -match glob -result {netlist not found*}
 
 test figure-format {a figure prints as name = number; a garbled value fails} -body {
     list [::bench::figure av_db 10.6129] [catch {::bench::figure av_db nan}]

@@ -75,6 +75,12 @@ test dead-op {an operating point of 0.01 mA (a core that never started) fails} -
     list $rc [string match "*did not start*" $out]
 } -result {1 1}
 
+test live-threshold {0.25 mA is refused as dead and 0.35 mA is taken as live} -body {
+    lassign [post_on [make_run low 0.25 2.5e-4 0.0]] rc_low out_low
+    lassign [post_on [make_run high 0.35 3.5e-4 0.0]] rc_high out_high
+    list $rc_low [string match "*did not start*" $out_low] $rc_high
+} -result {1 1 0}
+
 test no-iop-line {a log without the iop_ma line fails} -body {
     lassign [post_on [make_run noline 4.0 4e-3 0.0 "iop = 4.0"]] rc out
     list $rc [string match "*iop_ma*" $out]

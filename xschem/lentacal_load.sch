@@ -4,70 +4,108 @@ K {}
 V {}
 S {}
 E {}
-T {lentacal_load: rppd loads, output coupling to the mixer, supply decoupling} -100 -300 0 0 0.3 0.3 {}
-T {R1 and R2 are built from one unit rppd (2 x 1.5 um, ~230 ohm) for the common-centroid array:
-R1 = 4 units in series (~920 ohm), R2 = 1 unit. Balance and noise cancellation rest on their ratio.} -100 -270 0 0 0.2 0.2 {}
-C {iopin.sym} -100 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -100 -180 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -100 -160 0 0 {name=p3 lab=CGD}
-C {ipin.sym} -100 -140 0 0 {name=p4 lab=CSD}
-C {opin.sym} -100 -120 0 0 {name=p5 lab=OUTP}
-C {opin.sym} -100 -100 0 0 {name=p6 lab=OUTN}
-T {R1: CG load, 4 units (~920 ohm) from VDD to CGD: R1 || 150 ohm sets the CG half of the gain;
-its drop (~0.5 V at the R1 current left by the bleed) is the stack's headroom budget.} 40 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R1A w=2e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 100 30 0 1 {name=l2 sig_type=std_logic lab=R1AB}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R1B w=2e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -30 0 1 {name=l3 sig_type=std_logic lab=R1AB}
-C {lab_pin.sym} 200 30 0 1 {name=l4 sig_type=std_logic lab=R1BC}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1C w=2e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 1 {name=l5 sig_type=std_logic lab=R1BC}
-C {lab_pin.sym} 300 30 0 1 {name=l6 sig_type=std_logic lab=R1CD}
-C {sg13g2_pr/rppd.sym} 300 150 0 0 {name=R1D w=2e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 120 0 1 {name=l6b sig_type=std_logic lab=R1CD}
-C {lab_pin.sym} 300 180 0 1 {name=l6c sig_type=std_logic lab=CGD}
-T {R2: CS load, 1 unit (~230 ohm) from OUTN to a 20 pF return, so OUTN draws no DC;
-with the mixer's 150 ohm it sets gm_CS R_CS = R_CG / Rs (balance and cancellation).} 40 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R2 w=2e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -30 0 1 {name=l7 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 400 30 0 1 {name=l8 sig_type=std_logic lab=R2B}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CR2 model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 1 {name=l9 sig_type=std_logic lab=R2B}
-C {lab_pin.sym} 500 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {C_A, C_B: 5 pF output couplings (-j13 ohm against the mixer's 150 ohm); top plate on the
-drain side, bottom plate (estimated 25 fF to substrate) on the output.} 440 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CA model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 1 {name=l11 sig_type=std_logic lab=CGD}
-C {lab_pin.sym} 700 30 0 1 {name=l12 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CB model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=CSD}
-C {lab_pin.sym} 800 30 0 1 {name=l14 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CWA model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 1 {name=l15 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 900 30 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CWB model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 1 {name=l17 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1000 30 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {R3, R4: ~10 kohm DC returns that set both outputs at VSS; a mixer biased at 0.6 V draws
-only ~60 uA through each, equal on both sides.} 840 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 0 0 0 {name=R3 w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 -30 0 1 {name=l19 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1100 30 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R4 w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -30 0 1 {name=l21 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1200 30 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {Supply decoupling: 4 x 15 pF = 60 pF VDD to VSS (10 pF against the 1 nH supply bond would
-leave -j11 ohm at 2.44 GHz; 60 pF leaves ~-j1 ohm).} 1140 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CDEC1 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1300 30 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CDEC2 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1400 30 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CDEC3 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1500 30 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CDEC4 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 1 {name=l29 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1600 30 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {iopin.sym} -300 -560 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -530 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 0 0 0 0 {name=p3 lab=CGD}
+C {ipin.sym} 0 300 0 0 {name=p4 lab=CSD}
+C {opin.sym} 860 0 0 0 {name=p5 lab=OUTP}
+C {opin.sym} 860 300 0 0 {name=p6 lab=OUTN}
+N 200 -500 200 -470 {}
+C {lab_pin.sym} 200 -500 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 200 -440 0 0 {name=R1_1 w=2e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 200 -410 200 -390 {}
+C {lab_wire.sym} 200 -390 0 0 {name=l2 sig_type=std_logic lab=R1N1}
+C {sg13g2_pr/rppd.sym} 200 -360 0 0 {name=R1_2 w=2e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 200 -330 200 -310 {}
+C {lab_wire.sym} 200 -310 0 0 {name=l3 sig_type=std_logic lab=R1N2}
+C {sg13g2_pr/rppd.sym} 200 -280 0 0 {name=R1_3 w=2e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 200 -250 200 -230 {}
+C {lab_wire.sym} 200 -230 0 0 {name=l4 sig_type=std_logic lab=R1N3}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=R1_4 w=2e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 200 -170 200 -150 {}
+C {lab_wire.sym} 200 -150 0 0 {name=l5 sig_type=std_logic lab=R1N4}
+C {sg13g2_pr/rppd.sym} 200 -120 0 0 {name=R1_5 w=2e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R1, 6 units
+~1.4 kohm
+~0.34 mA} 40 -460 0 0 0.2 0.2 {}
+N 200 -90 200 -70 {}
+C {lab_wire.sym} 200 -70 0 0 {name=l5b sig_type=std_logic lab=R1N5}
+C {sg13g2_pr/rppd.sym} 200 -40 0 0 {name=R1_6 w=2e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 200 -10 200 0 {}
+N 0 0 200 0 {}
+T {R1 and R2 are units of one
+rppd array, 2u x 1.5u each} -120 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 330 0 3 0 {name=CA model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+N 200 0 300 0 {}
+N 360 0 600 0 {}
+N 600 0 720 0 {}
+N 720 0 860 0 {}
+C {sg13g2_pr/rppd.sym} 600 30 0 0 {name=R3 w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 60 0 1 {name=l6 sig_type=std_logic lab=VSS}
+T {5 pF output coupling} 280 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 330 300 3 0 {name=CB model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+N 0 300 300 300 {}
+N 360 300 480 300 {}
+N 480 300 600 300 {}
+N 600 300 720 300 {}
+N 720 300 860 300 {}
+C {sg13g2_pr/rppd.sym} 480 330 0 0 {name=R2_1 w=2e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 480 360 480 380 {}
+C {lab_wire.sym} 480 380 0 0 {name=l8 sig_type=std_logic lab=R2B}
+C {sg13g2_pr/cap_cmim.sym} 480 410 0 0 {name=CR2A model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 480 440 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 400 410 0 0 {name=CR2B model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+N 400 380 480 380 {}
+C {lab_pin.sym} 400 440 0 1 {name=l9b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 600 330 0 0 {name=R4 w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 360 0 1 {name=l10 sig_type=std_logic lab=VSS}
+T {5 pF output coupling} 280 240 0 0 0.2 0.2 {}
+T {R2, 1 unit, cs load
+CR2A, CR2B, 2 x 8.4 pF return, no dc in R2} 170 360 0 0 0.2 0.2 {}
+T {~10 kohm
+dc return} 580 100 0 0 0.2 0.2 {}
+T {~10 kohm
+dc return} 580 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -380 0 0 {name=CDEC1 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+N 1000 -410 1000 -440 {}
+N 1000 -350 1000 -320 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 -380 0 0 {name=CDEC2 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+N 1120 -410 1120 -440 {}
+N 1120 -350 1120 -320 {}
+C {sg13g2_pr/cap_cmim.sym} 1240 -380 0 0 {name=CDEC3 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+N 1240 -410 1240 -440 {}
+N 1240 -350 1240 -320 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 -380 0 0 {name=CDEC4 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+N 1360 -410 1360 -440 {}
+N 1360 -350 1360 -320 {}
+N 940 -440 1000 -440 {}
+N 1000 -440 1120 -440 {}
+N 1120 -440 1240 -440 {}
+N 1240 -440 1360 -440 {}
+N 940 -320 1000 -320 {}
+N 1000 -320 1120 -320 {}
+N 1120 -320 1240 -320 {}
+N 1240 -320 1360 -320 {}
+C {sg13g2_pr/cap_cmim.sym} 1480 -380 0 0 {name=CDEC5 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+N 1480 -410 1480 -440 {}
+N 1480 -350 1480 -320 {}
+N 1360 -440 1480 -440 {}
+N 1360 -320 1480 -320 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -380 0 0 {name=CDEC6 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+N 1600 -410 1600 -440 {}
+N 1600 -350 1600 -320 {}
+N 1480 -440 1600 -440 {}
+N 1480 -320 1600 -320 {}
+C {sg13g2_pr/cap_cmim.sym} 1720 -380 0 0 {name=CDEC7 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+N 1720 -410 1720 -440 {}
+N 1720 -350 1720 -320 {}
+N 1600 -440 1720 -440 {}
+N 1600 -320 1720 -320 {}
+C {sg13g2_pr/cap_cmim.sym} 1840 -380 0 0 {name=CDEC8 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+N 1840 -410 1840 -440 {}
+N 1840 -350 1840 -320 {}
+N 1720 -440 1840 -440 {}
+N 1720 -320 1840 -320 {}
+C {lab_pin.sym} 940 -440 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 -320 0 0 {name=l13 sig_type=std_logic lab=VSS}
+T {supply decoupling, 8 x 8.4 pF, each mim at the 75 x 75 um limit} 980 -520 0 0 0.2 0.2 {}

@@ -1,0 +1,94 @@
+package require Tcl 8.6
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build crossings]
+set notes [file join $root doc design-notes.md]
+set benches {rf_schematic startup outdc bias}
+
+# name process vdd temp passives
+set crossings {
+    ss_lowres_hot  ss 1.08  85 bcs
+    ss_lowres_cold ss 1.08 -20 bcs
+    ff_lowvdd_hot  ff 1.08  85 bcs
+    ff_highres_hot ff 1.32  85 wcs
+    ff_highres_cold ff 1.32 -20 wcs
+    ss_highvdd_cold ss 1.32 -20 wcs
+    tt_lowvdd_hot  tt 1.08  85 typ
+}
+
+proc slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
+proc spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
+
+file mkdir $out
+set limits [slurp [file join $root signoff lentacal.limits.toml]]
+regsub -all {\[\[corner\]\]\n(?:[a-z]+ = [^\n]*\n)+\n?} $limits {} limits
+set corners {}
+foreach {name process vdd temp res} $crossings {
+    append corners "\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\n"
+    if {$res ne "typ"} { append corners "res = \"$res\"\ncap = \"$res\"\nhbt = \"$res\"\n" }
+    append corners "\n"
+}
+regsub {\n\[models\]} $limits "\n$corners\[models\]" limits
+spit [file join $out lentacal.limits.toml] $limits
+set config [slurp [file join $root signoff lentacal.toml]]
+regsub {include = "signoff/lentacal.limits.toml"} $config {include = "build/crossings/lentacal.limits.toml"} config
+regsub -all {\n\[\[fault\]\]\n(?:[a-z]+ = [^\n]*\n)+} $config "\n" config
+spit [file join $out lentacal.toml] $config
+
+cd $root
+set run "signoff sim build/crossings/lentacal.toml $benches --corner [join [lmap {n p v t r} $crossings {set n}] ,] --samples 0"
+puts "== $run"
+set rc [catch {exec {*}$run 2>@1} log]
+spit [file join $out run.log] $log
+puts $log
+
+set csv [file join $root build signoff lentacal.sim.[join $benches +] spec values.csv]
+if {![file isfile $csv]} { error "no values.csv from the crossings run: $csv" }
+set figures {
+    rf_schematic.code rf_schematic.av_db rf_schematic.nf_db rf_schematic.bal_amp_db rf_schematic.rezin_ohm rf_schematic.margin_cg_v rf_schematic.margin_src_v
+    rf_schematic.margin_bld_v rf_schematic.margin_csn_v rf_schematic.margin_bsk_v bias.iref_shift_pct startup.settle_us
+    outdc.iout_p_ua
+}
+set got [dict create]
+foreach line [split $log \n] {
+    if {![regexp {^(rf_schematic|startup|outdc|bias) (\S+?)(?: [^:]*)?: (.*)$} $line -> bench corner rest]} continue
+    foreach pair [split $rest ,] {
+        if {[regexp {^\s*(\S+)=(\S+)\s*$} $pair -> k v]} {
+            set key $corner,$bench.$k
+            # the worst start-up of the four runs at a corner
+            if {[dict exists $got $key] && $bench eq "startup"} {
+                if {$v > [dict get $got $key]} { dict set got $key $v }
+            } else {
+                dict set got $key $v
+            }
+        } elseif {[string match "*exited*" $pair] || [string match "*failed*" $pair]} {
+            dict set got $corner,$bench.error 1
+        }
+    }
+}
+set table "| crossing | [join [lmap f $figures {lindex [split $f .] 1}] { | }] |\n"
+append table "|---|[string repeat ---| [llength $figures]]\n"
+foreach {name process vdd temp res} $crossings {
+    set row "| $name ($process, $vdd V, $temp C, $res) |"
+    foreach f $figures {
+        set key $name,$f
+        if {[dict exists $got $key]} {
+            append row " [format %.4g [dict get $got $key]] |"
+        } elseif {[dict exists $got $name,[lindex [split $f .] 0].error]} {
+            append row " failed |"
+        } else {
+            append row " none |"
+        }
+    }
+    append table $row\n
+}
+set stamp "Run X1: `make crossings` ([clock format [clock seconds] -format %Y-%m-%d -gmt 1], schematic, exit $rc)."
+set text [slurp $notes]
+set begin "<!-- crossings table: written by tcl/crossings.tcl -->"
+set end "<!-- end of crossings table -->"
+set first [string first $begin $text]
+set last [string first $end $text]
+if {$first < 0 || $last < $first} { error "doc/design-notes.md has no crossings table markers" }
+set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$stamp\n\n$table[string range $text $last end]"
+spit $notes $text
+puts $table

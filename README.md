@@ -1,10 +1,10 @@
 # lentacal
 
-A trimmed noise-cancelling CG-CS low-noise transconductance amplifier (LNTA) for the
-2.4 GHz receiver of a wearable SoC, on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V,
--20 to 85 C). A common-gate input device matches the 50 ohm antenna; its channel noise
-appears in phase at both outputs and is cancelled by an AC-coupled complementary
-common-source stage that senses the same input; the differential output current drives a
+lentacal is a trimmed noise-cancelling CG-CS low-noise transconductance amplifier (LNTA)
+for the 2.4 GHz receiver of a wearable SoC, on IHP SG13G2 (sg13_lv devices, 1.08 to
+1.32 V, -20 to 85 C). A common-gate input device matches the 50 ohm antenna; its channel
+noise appears in phase at both outputs and is cancelled by an AC-coupled complementary
+common-source stage that senses the same input. The differential output current drives a
 passive mixer (150 ohm and 100 fF a side). A constant-gm bias with a 5-bit trim puts
 Re(Zin) back on target against resistor spread. The requirements are in "lentacal
 specification"; the blocks and budgets follow the plan ("lentacal architecture").
@@ -12,10 +12,10 @@ specification"; the blocks and budgets follow the plan ("lentacal architecture")
 ## Block diagram
 
 ```
-                      VDD ─────────────┬──────────────┬─────────────────┐
-                                      R1 (4 rppd units) M_BLD (PMOS bleed, VB_BLD)
+                      VDD ─────────────┬──────────────┬──────────────────┐
+                                      R1 (6 rppd units)  M_BLD (PMOS bleed, VB_BLD)
   50 Ω ─ 1 nH ─┬─ RFIN ─ C_IN ─ X ─┬─ M_CG ───── CGD ─ C_A ─ OUTP ─┬─ R3 ─ VSS
-   (bond,Q 20) │   15 pF           │  (gate VG_CG)                 mixer 150 Ω ∥ 100 fF
+   (bond,Q 20) │   8.4 pF          │  (gate VG_CG)                 mixer 150 Ω ∥ 100 fF
             C_pad 100 fF         M_SRC (VB_CS)       ┌─ M_CSP (gp: rhigh from CSD)
              (Q 20)                │          X ─ C_CP ─┤      │
                                   R_SRC       X ─ C_CN ─┼─ M_CSN (gn: rhigh from VB_CSN)
@@ -25,82 +25,96 @@ specification"; the blocks and budgets follow the plan ("lentacal architecture")
   IREF, TRIM[4:0] ─► lentacal_bias ─► VG_CG, VB_CS, VB_BLD, VB_CSN
 ```
 
-## Results
-
-All figures are from **run S1**: `signoff run signoff/lentacal.toml` on 2026-12-23 on the
-tree of the commit that adds docs/design-notes.md, with every block as transistors from
-its xschem **schematic** with estimated wire loads (no layout yet). "Worst" is the worst
-of the four corners (tt; ss 1.08 V -20 C; ss 1.08 V 85 C; ff 1.32 V 85 C, passives at
-their matching extremes), or of 30 mismatch samples at tt for the balance rows.
-
-| row (lentacal specification) | limit | tt | worst | where | state |
-|---|---|---|---|---|---|
-| NF at 2.44 GHz, after trim (section 4) | <= 5.5 dB | 4.52 dB | 5.47 dB | slow_hot | met, schematic |
-| S11, 2.40 to 2.48 GHz (section 4) | <= -8 dB | -19.5 dB | -17.6 dB | slow_hot | met, schematic |
-| gain, die pad to mixer, .ac (section 4) | >= 10 dB | 10.61 dB | 9.04 dB | slow_hot | **missed** at slow_hot and slow_cold (9.98 dB), schematic |
-| balance, amplitude (section 4) | within 1 dB | -0.45 dB | -0.93 dB | tt sample 23 | met, schematic |
-| balance, phase (section 4) | within 10 deg | -3.9 deg | -4.4 deg | tt sample 23 | met, schematic |
-| trim: Re(Zin) at the found code (section 4) | 45 to 55 ohm | 46.9 ohm | 46.7 ohm | fast_hot | met, schematic |
-| supply current at typical (section 4) | <= 8 mA | 3.87 mA | | | met, schematic |
-| the 2.44 GHz tone, transient (section 8) | >= 10 dB | 10.60 dB | 9.03 dB | slow_hot | met at tt; **missed** at slow_hot and slow_cold (9.96 dB) |
-| start-up, 100 ns and 10 us ramps, codes 0 and 31 (section 8) | <= 5 us | 1.01 us | 1.77 us | slow_cold, code 31, 10 us | met, schematic |
-| model gain against transistors (section 4) | within 0.5 dB | | | | not built yet |
-| NF at typical (stretch, section 5) | <= 4.0 dB | 4.52 dB | | | missed, schematic |
-| IIP3 from the model (stretch, section 5) | >= -10 dBm | | | | not built yet |
-| DC drawn by each output from a 0.6 V mixer (project's own) | <= 100 uA | 60 uA | 66 uA | fast_hot | met, schematic |
-
-Noise cancellation at tt (run S1): the CG device's noise at the differential output is
-14.4 dB under its noise at OUTP alone (rf's cancel_db), and it is 0.008 of F - 1 = 1.83
-(run S1-noise in docs/design-notes.md).
-Trimmed codes: 15 at tt, 22 at slow_cold, 8 at slow_hot, 6 at fast_hot. What is not met
-or not built is listed, with its reason, in signoff/pending; docs/design-notes.md has the
-budget table as measured and each design failure with its cause and fix.
+The trim sets every core current to I_unit (12 + code). R1 carries 16 V_SG/RV, set in the
+bias by a resistor across the bleed's bias diode, so the R1 drop is a resistor ratio
+times a MOS voltage rather than a difference of two trimmed currents. VG_CG comes from a
+replica of M_CG that sits about 50 mV under VDD, which leaves M_SRC its headroom at 1.08 V.
 
 ## Pins (top cell `lentacal`, spice/lentacal.spice)
 
 | pin | direction | what |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| RFIN | in | the die pad node; DC-blocked on die (15 pF), so the antenna may be DC-grounded |
-| OUTP, OUTN | out | AC-coupled differential current into the mixer; OUTP is the CG side (in phase with RFIN). Each has its own ~10 kohm DC return to VSS and no other DC path. Allowed common mode, set by the mixer: 0 to 0.7 V, drawing about V/10 kohm a side (the outdc bench holds both at 0.6 V: 54 to 66 uA a side over the corners, run S1) |
-| IREF | in | 10 uA sourced into the pin from the SoC's reference; starts the bias |
+| RFIN | in | the die pad node; DC-blocked on die (8.4 pF), so the antenna may be DC-grounded |
+| OUTP, OUTN | out | AC-coupled differential current into the mixer; OUTP is the CG side (in phase with RFIN). Each has its own ~10 kohm DC return to VSS and no other DC path. Common mode set by the mixer, 0 to 0.7 V; at 0.6 V each side draws 54 to 66 uA (run S2) |
+| IREF | in | 5 to 20 uA sourced into the pin (10 uA nominal). It only starts the bias: once the core runs, IREF is shunted and moves I_core by less than 0.01 % over its range. It may arrive up to 2 us after the supply reaches 90 % |
 | TRIM0..TRIM4 | in | static CMOS levels; code = sum TRIMn 2^n, found by the trim procedure (tcl/trim.tcl) |
+
+There is no logic: the trim pins are static levels that the SoC's register drives, so the
+specification's logic items (a bench around the model, the reset test, the OpenROAD flow,
+the logic fault) do not apply.
+
+## Results
+
+Run S2 is `signoff run signoff/lentacal.toml` on the tree of the commit that adds this
+table (2026-12-24). "Extracted" is the drawn lentacal_core extracted by Magic
+(capacitance only) with the bias generator on its schematic; "schematic" is every block
+from its schematic, with the estimated wire loads of spice/lentacal_core_est.spice (the
+rf_schematic bench). Corners: tt; slow_cold (ss, 1.08 V, -20 C); slow_hot (ss, 1.08 V,
+85 C); fast_hot (ff, 1.32 V, 85 C), passives at their matching extremes.
+
+| row (lentacal specification) | limit | extracted, tt | extracted, worst | schematic, tt | schematic, worst | state |
+|---|---|---|---|---|---|---|
+| NF at 2.44 GHz, after trim (section 4) | <= 5.5 dB | 4.85 dB | 5.44 dB, fast_hot | 4.83 dB | 5.44 dB, slow_hot | met |
+| S11, 2.40 to 2.48 GHz (section 4) | <= -8 dB | -15.4 dB | -13.3 dB, slow_hot | -15.9 dB | -12.9 dB, slow_hot | met |
+| gain, die pad to mixer (section 4) | >= 10 dB | 9.69 dB | 8.79 dB, slow_hot | 9.87 dB | 8.86 dB, slow_hot | **missed**, signoff/pending |
+| balance at every corner, nominal (section 4) | within 1 dB, 10 deg | -0.17 dB, -4.5 deg | -0.90 dB fast_hot, -5.1 deg slow_cold | -0.21 dB | -1.12 dB, fast_hot | met extracted |
+| balance, 30 mismatch samples at tt (section 4) | within 1 dB, 10 deg | -0.81 to +0.35 dB, -5.3 to -3.9 deg | | | | met |
+| trim: Re(Zin) at the found code (section 4) | 45 to 55 ohm | 45.8 ohm | 45.8 to 46.4 ohm | 46.3 ohm | 45.5 to 46.3 ohm | met |
+| supply current at typical (section 4) | <= 8 mA | 3.27 mA | | | | met |
+| the 2.44 GHz tone, transient (section 8) | >= 10 dB | 9.68 dB | 8.78 dB, slow_hot | | | **missed**, signoff/pending |
+| start-up, 100 ns and 10 us ramps, codes 0 and 31 (section 8) | <= 5 us | 1.09 us | 2.46 us, slow_cold | | | met |
+| model gain against transistors (section 4) | within 0.5 dB | | | | | not built yet |
+| NF at typical (stretch, section 5) | <= 4.0 dB | 4.85 dB | | | | missed |
+| start-up with IREF 2 us late (project's own) | <= 5 us | | 4.50 us, slow_cold | | | met |
+| I_core change, IREF 5 to 20 uA (project's own) | <= 1 % | | 0.0064 %, fast_hot | | | met |
+| DC drawn by each output from a 0.6 V mixer (project's own) | <= 100 uA | | 66 uA | | | met |
+
+Trimmed codes on the extracted core: 14 at tt, 25 at slow_cold, 13 at slow_hot, 5 at
+fast_hot. `signoff run signoff/lentacal_core.toml` (run L1) passes DRC, LVS and the core's
+own row (capacitance at RFIN 687 fF at tt, at most 690 fF); the core is 531 x 196 um.
+doc/design-notes.md holds the stack at each corner, the capacitance budget, the crossings,
+the noise split and each design failure; doc/design_review.rst holds the review findings
+and what guards each. What is not met or not built is listed, with its reason, in
+signoff/pending.
+
+![layout of lentacal_core](doc/plots/lentacal_core_layout.png)
 
 ## Using it
 
-    make sim     # the whole amplifier at typical: every bench at tt, its table printed
-    make test    # the Tcl tests, then signoff run on each configuration in signoff/
+    make sim         # rf, tone and startup at typical, table printed
+    make test        # the Tcl tests, the layout rules check, then signoff run on each configuration
+    make layout      # build/layout/lentacal_core.gds from layout/lentacal_core.tcl (Magic)
+    make rules       # layout/rules.tcl on the drawn core: LU.b and the wide-metal spacing
+    make bias        # the bias generator alone at typical
+    make crossings   # rf_schematic, startup, outdc and bias at seven crossings; table into doc/design-notes.md
+    make plots       # doc/plots/lentacal_core_layout.png
 
-`make netlist` writes the xschem netlists into build/xschem/; `make bias` runs the bias
-generator alone (benches/bias.sp). CI runs `bash .ci/run`, which installs what the tests
-use, prints signoff/pending and calls `make test`.
+CI runs `bash .ci/run`, which checks the tools, prints signoff/pending and calls
+`make test`.
 
-The project needs **signoff**, the sign-off tool on this machine (with ngspice 45, xschem,
-Tcl 8.6 with tcllib, and the IHP SG13G2 kit under $PDK_ROOT). Its last line is the
-verdict, and only **SIGNOFF PASS** is signed off: SIGNOFF OPEN means that everything that
-failed is listed in signoff/pending, which is the case today.
+The project needs **signoff**, the sign-off tool on this machine, with ngspice 45,
+xschem, Magic, Netgen, KLayout, Tcl 8.6 with tcllib and the IHP SG13G2 kit under
+$PDK_ROOT. Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF
+OPEN means that everything that failed is listed in signoff/pending, which is the case for
+signoff/lentacal.toml today; signoff/lentacal_core.toml ends SIGNOFF PASS.
 
 ## Sign-off structure
 
-signoff/lentacal.toml (kind models) includes the locked limits unchanged and lists the four
-leaf cells as schematics; every row runs there today. Once the signal core is drawn,
-lentacal_core is listed with its layout in place of cg, cs and load, the nf, s11, gain and
-balance rows run the rf bench on the extracted lentacal_core at every corner without the
-schematic cells of spice/lentacal_core.spice, the trim row stays on schematic
-transistors, and signoff/lentacal_core.toml (kind analog) judges the core's DRC, LVS and
-extraction with one row of its own (lentacal specification, sections 4 and 8). Until then
-that part stands in signoff/pending.
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/lentacal.toml | models | the locked limits (signoff/lentacal.limits.toml, unchanged): rf and tone on the extracted lentacal_core and the bias schematic at every corner and over 30 mismatch samples; startup, startup_late, outdc and bias decks; rf_schematic for the trim on schematic transistors; the planted start-up fault |
+| signoff/lentacal_core.toml | analog | the drawn core: DRC (the kit's KLayout deck), LVS, extraction, its own row (benches/core.sp), the planted layout fault |
 
 ## Files
 
-- xschem/: the four leaf cells, one block a file (lentacal_bias, lentacal_cg, lentacal_cs,
-  lentacal_load), with the reason for each size beside the device.
-- spice/: the hand-written levels above them, lentacal_core.spice and lentacal.spice.
-- benches/: env.sp (the bench environment of the plan), rf.tcl and tone.tcl (command
-  benches that run the trim procedure themselves), startup.sp with startup_post.tcl,
-  outdc.sp, bias.sp.
-- tcl/: trim.tcl (the trim procedure, product code), measure.tcl (Re(Zin), S11, NF
-  against a 290 K source, balance, Fourier amplitude, averages, settling), bench.tcl.
-- tests/: tcltest suites (`tclsh tests/all.tcl`) and the inputs they use in tests/cases/.
-- signoff/: lentacal.toml, the locked lentacal.limits.toml, and pending.
-- docs/: design-notes.md, review.md.
+| path | what |
+|---|---|
+| xschem/ | the four leaf cells, one block a file, with each device's current and the reason for its size |
+| spice/ | lentacal_core.spice and lentacal.spice (hand-written hierarchy); lentacal_core_est.spice, the core with estimated wire loads for the schematic runs |
+| layout/ | lentacal_core.tcl (the drawn core), rules.tcl (LU.b and wide-metal spacing), plot.tcl (the PNG) |
+| benches/ | env.sp (the bench environment), rf.tcl and tone.tcl (command benches that run the trim procedure), startup.sp, startup_late.sp, outdc.sp, bias.sp, core.sp |
+| tcl/ | trim.tcl (the trim procedure), measure.tcl, bench.tcl, crossings.tcl |
+| tests/ | tcltest suites (`tclsh tests/all.tcl`), their inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the two configurations, the locked limits and pending |
+| doc/ | design-notes.md, design_review.rst, plots/ |

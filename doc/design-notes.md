@@ -1,0 +1,244 @@
+# lentacal design notes
+
+What was measured while the circuit was built and closed over the corners, where the
+plan's budgets moved, each design failure with its cause and fix, and the attempts on
+the rows that are still open. Citations are to "lentacal specification", to the plan
+("lentacal architecture") and to its review ("lentacal plan review").
+
+## Runs
+
+| run | what was run | netlist |
+|---|---|---|
+| S2 | `signoff run signoff/lentacal.toml` on the tree of the commit that adds this table, 2026-12-24: rf and tone on the extracted lentacal_core, startup, startup_late, outdc and bias decks, rf_schematic on the leaf schematics, 30 mismatch samples at tt | **extracted** core (Magic, capacitance only) with the **schematic** bias for rf and tone; **schematic** with the estimated wire loads of spice/lentacal_core_est.spice for rf_schematic |
+| L1 | `signoff run signoff/lentacal_core.toml` on the same tree: DRC, LVS, extraction and the core's own row | layout |
+| X1 | `make crossings` on the same tree (table below) | schematic with estimated wire loads |
+| N1 | the rf_schematic deck of run S2 at tt and slow_hot, run again with `noise` and `print all` to split F - 1 by device | schematic |
+| E1 to E7 | scratch copies of the tree, `signoff sim ... rf --corner tt,slow_cold,slow_hot,fast_hot`, one change each (the attempts below); not kept in the repository | schematic unless the line says extracted |
+
+Run S1, the first circuit's, is no longer reproduced by the tree: its figures below are quoted
+for comparison only.
+
+## The CG stack at each corner
+
+Run S2, rf_schematic, at the code the trim finds. The margins are Vds - Vdsat (PSP's vdss)
+of each device; the plan's budget is 50 mV.
+
+| corner | code | R1 drop | v(X) | VDD - VG_CG | M_CG | M_SRC | M_BLD | bleed sink | M_CSN |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 14 | 0.469 V | 0.471 V | 0.052 V | 59 mV | 190 mV | 77 mV | 87 mV | 279 mV |
+| slow_cold | 24 | 0.476 V | 0.311 V | 0.050 V | 116 mV | 55 mV | 133 mV | -18 mV | 124 mV |
+| slow_hot | 14 | 0.618 V | 0.311 V | 0.058 V | -68 mV | -15 mV | 201 mV | -110 mV | 99 mV |
+| fast_hot | 7 | 0.479 V | 0.631 V | 0.055 V | -21 mV | 313 mV | 31 mV | 183 mV | 434 mV |
+
+The first circuit (run S1) needed ~1.22 V at slow_hot, with M_SRC 117 mV into triode. The
+stack now fits 1.08 V with M_CG and M_SRC within 70 mV of saturation at slow_hot, not
+with the 50 mV budgeted. What is left is the bleed sink (failure 16): at slow_hot it
+leaves triode only above ~1.15 V, so the R1 drop is 0.62 V there against 0.47 V at the
+other corners.
+
+## Capacitance at RFIN, CGD and CSD
+
+Im(Yin)/w at RFIN with the pad's 100 fF, at the found code, run S2. The layout's share is
+the extracted figure less the schematic's with its estimated wire loads.
+
+| corner | schematic with estimates | extracted | layout's share |
+|---|---|---|---|
+| tt | 648 fF | 664 fF | 16 fF |
+| slow_cold | 640 fF | 650 fF | 10 fF |
+| slow_hot | 702 fF | 685 fF | -17 fF |
+| fast_hot | 676 fF | 676 fF | 0 fF |
+
+At slow_hot the schematic reads above the extracted core because its M_CG is deeper in
+triode (R1 drop 0.62 V). The match's wall, where Re(Zin) = 46 ohm has no solution, is
+1/(2 R_t w) = 709 fF; at 680 fF the slope is about 0.3 dB of gain per 10 fF.
+
+Extracted net capacitance of the drawn core, summed over every capacitor on the net
+(run L1), against the estimates that the schematic runs use:
+
+| net | extracted | estimate (spice/lentacal_core_est.spice) | main parts |
+|---|---|---|---|
+| RFIN | 55.5 fF | 50 fF | C_IN's bottom plate, 75 x 75 um of Metal5 |
+| X | 71.6 fF | 60 fF | finger coupling inside M_CG and M_SRC 37.5 fF, VSS 21 fF |
+| GN, GP | 32 fF each | none (inside lentacal_cs) | CCN/CCP bottom plates 11.5 fF, gate to guard ring 10 fF |
+| CGD | 56.8 fF | 40 fF | X 17 fF, VSS 12 fF, bleed source 10 fF |
+| CSD | 48.4 fF | 40 fF | VSS 24 fF, VDD 11 fF |
+| OUTP, OUTN | 41.4, 43.2 fF | 25 fF | CA/CB bottom plates |
+
+The plan asked for a layout share of at most 25 fF at RFIN; the drawn core meets that
+at the match (16 fF at tt), but not on the X, GN and GP nets taken alone, which the
+schematic had underestimated (failure 19).
+
+## Trim
+
+Trim law I_T = I_unit (12 + code), target 46 ohm, a step of 0.7 to 0.9 ohm (run S2).
+
+| corner | code, extracted | Re(Zin) at code 14 | Re(Zin) trimmed | code, schematic | Re(Zin) trimmed, schematic |
+|---|---|---|---|---|---|
+| tt | 14 | 45.8 ohm | 45.8 ohm | 14 | 46.3 ohm |
+| slow_cold | 25 | 52.0 ohm | 45.8 ohm | 24 | 46.2 ohm |
+| slow_hot | 13 | 45.3 ohm | 46.3 ohm | 14 | 45.5 ohm |
+| fast_hot | 5 | 40.7 ohm | 46.4 ohm | 7 | 46.0 ohm |
+
+Codes run 5 to 25 on the extracted core and 7 to 24 on the schematic, at least 5 from each
+end at the four corners. The crossings reach code 9 at ss with bcs passives, 85 C (X1).
+
+## Balance
+
+Nominal at the corners, extracted (run S2): -0.17 dB tt, +0.35 dB slow_cold, -0.32 dB
+slow_hot, -0.90 dB fast_hot; phase -0.9 to -5.1 deg. The 30 mismatch samples at tt read
+-0.81 to +0.35 dB and -5.3 to -3.9 deg. The drift over the corners is failure 17.
+
+## Noise
+
+F - 1 by device, run N1 (schematic with estimated wire loads):
+
+| device | tt | slow_hot |
+|---|---|---|
+| M_CSP | 0.48 | 0.61 |
+| M_CSN | 0.37 | 0.49 |
+| M_BLD and RBLD | 0.50 | 0.58 |
+| M_SRC and RSRC | 0.41 | 0.46 |
+| R2 | 0.16 | 0.20 |
+| R1 | 0.06 | 0.07 |
+| M_CG (cancelled) | 0.02 | 0.04 |
+| total F - 1, NF | 2.04, 4.83 dB | 2.50, 5.44 dB |
+
+## Start-up and IREF
+
+IREF only starts the bias: MSU2, four times MN1, shunts up to 20 uA at the weakest corner.
+The bias bench measures I_core moving at most 0.0064 % between IREF of 5 and 20 uA at
+the four corners (row iref_shift, run S2). With IREF arriving 2 us after the supply
+reaches 90 %, the supply current settles within 4.5 us (row startup_late, slow_cold, code
+31). The live operating point is 1.05 mA at its lowest (slow_cold, code 0); a core that
+never started draws about 1 uA, so the startup post script refuses an operating point
+below 0.3 mA. The trim code stepped 0 to 31 and back while running has not been run
+(signoff/pending).
+
+## Crossings
+
+<!-- crossings table: written by tcl/crossings.tcl -->
+Run X1: `make crossings` (2026-12-24, schematic, exit 0).
+
+| crossing | code | av_db | nf_db | bal_amp_db | rezin_ohm | margin_cg_v | margin_src_v | margin_bld_v | margin_csn_v | margin_bsk_v | iref_shift_pct | settle_us | iout_p_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_lowres_hot (ss, 1.08 V, 85 C, bcs) | 9 | 8.688 | 5.565 | -0.2066 | 45.65 | -0.06561 | -0.01457 | 0.1966 | 0.08111 | -0.1104 | 0.0004117 | 1.15 | 66.2 |
+| ss_lowres_cold (ss, 1.08 V, -20 C, bcs) | 17 | 9.76 | 4.468 | 0.8305 | 45.77 | 0.1159 | 0.05798 | 0.1328 | 0.1106 | -0.01321 | 1.003e-05 | 2.84 | 67.28 |
+| ff_lowvdd_hot (ff, 1.08 V, 85 C, bcs) | 8 | 9.062 | 5.421 | -1.067 | 45.87 | -0.06923 | 0.09213 | 0.07546 | 0.2089 | -0.03132 | 0.006759 | 0.916 | 66.2 |
+| ff_highres_hot (ff, 1.32 V, 85 C, wcs) | 12 | 9.864 | 5.282 | -1.589 | 45.92 | -0.01994 | 0.3096 | 0.03079 | 0.4482 | 0.1789 | 0.009745 | 1.072 | 54.47 |
+| ff_highres_cold (ff, 1.32 V, -20 C, wcs) | 20 | 10.32 | 4.287 | -1.052 | 46.04 | 0.09151 | 0.3675 | 0.06045 | 0.4699 | 0.2961 | 0.0006991 | 1.073 | 55.38 |
+| ss_highvdd_cold (ss, 1.32 V, -20 C, wcs) | 22 | 10.34 | 4.303 | -0.324 | 46.14 | 0.1584 | 0.2681 | 0.09734 | 0.3479 | 0.1971 | 0.0004081 | 1.215 | 55.38 |
+| tt_lowvdd_hot (tt, 1.08 V, 85 C, typ) | 11 | 9.004 | 5.411 | -0.8382 | 45.87 | -0.06865 | 0.0348 | 0.1341 | 0.1518 | -0.07772 | 0.002342 | 1.017 | 59.77 |
+<!-- end of crossings table -->
+
+## Design failures, causes and fixes
+
+1. **CG gate not at AC ground** (first circuit). The replica diode left the CG gate at
+   ~1 kohm. Fix: cap_cmim on VG_CG, VB_CS and VB_BLD in lentacal_bias.
+2. **Bleed and M_SRC in triode** (first circuit). Fixed then by sizes; at 1.08 V the stack
+   still did not fit (failure 13).
+3. **Current-source noise.** Undegenerated, M_SRC and M_BLD gave 0.55 and 0.45 of F.
+   Fix: rppd source degeneration; M_SRC and RSRC now 0.41, the bleed and RBLD 0.50 (N1).
+4. **Gain under the plan, capacitance line.** See "Gain" below.
+5. **Output balance under mismatch** (first circuit): R1 raised from 3 to 4 units then.
+6. **Figures cut by ngspice's messages.** ngspice runs under `stdbuf -oL` and every
+   expected figure must be read once (tcl/measure.tcl).
+7. **Bias generator.** Without the MN3/MN4 cascode I_core moved ~10 % over 1.08 to 1.32 V.
+8. **OUTN drew DC** (plan review S1). R2 returns through its own capacitors, R3 and R4
+   are the outputs' only DC paths (rows out_dc_p, out_dc_n).
+9. **Codes off-centre, trim span too narrow** (plan review D8). The law (26 + code)/40
+   spanned 1.77 inside four codes from each end. Fix: (12 + code), 2.44 inside the same
+   margins; codes 5 to 25 at the corners.
+10. **Start-up threshold.** The new law puts the lowest live current at 1.05 mA (slow_cold,
+    code 0), at the old 1 mA threshold. Fix: 0.3 mA.
+11. **IREF not start-up only** (D4). The 1:1 shunt let IREF above ~12 uA inject at
+    slow_cold. Fix: shunt four times MN1 (row iref_shift).
+12. **VG_CG replica drop** (D1). 0.14 V of drop put X at 0.26 V at slow_cold. Fix:
+    RREP cut to ~0.05 V; M_SRC at L = 0.3 um (80 um in 32 fingers) for a lower Vdsat.
+13. **The CG stack at 1.08 V** (D1). With the replica drop cut, M_SRC saturates at
+    slow_cold and is within 15 mV at slow_hot; M_CG at fast_hot is within 21 mV. The
+    stack table above holds the figures.
+14. **CGD from a difference of mirrors** (D2). Fix: RV (rppd 0.5 x 104 um) across the
+    bleed's bias diode, whose sink is two units of M_SRC on VB_CS; the core's R1 then
+    carries 16 V_SG/RV, a resistor ratio times the diode's V_SG, not a difference of two
+    trimmed currents.
+15. **The bleed mirror's own error.** The bleed diode sits at its V_SG (~0.83 V) and M_BLD
+    at ~0.47 V, so the mirror's channel-length error scales with the bleed current and
+    with it the code: the bias bench gives the core's R1 current 185, 343 and 749 uA at
+    codes 0, 14 and 31 (tt, run S2). At the codes that the corners find (5 to 25) the R1
+    drop is 0.47 to 0.48 V except at slow_hot (failure 16). Not mended: a diode with its
+    drain lowered by a resistor flattened it on a scratch copy (230, 257 and 363 uA)
+    but needs the sink's headroom that failure 16 lacks.
+16. **The bleed sink in triode at slow_hot.** VB_BLD is 0.21 V at slow_hot, under the
+    ~0.3 V that the degenerated M_SRC units need: margin_bsk_v -110 mV, the sink carries
+    less, the bleed less, R1 more, and the R1 drop reaches 0.62 V, which takes M_CG out
+    of saturation (-68 mV). Attempt E7 replaced the sink by its own trimmed legs into a
+    1 um-long NMOS mirror (vdss ~0.1 V): slow_hot rose to 9.19 dB extracted, but the R1
+    drop fell to 0.41 V at fast_hot, the bleed went 54 mV into triode there, the balance
+    read -1.19 dB and NF 5.55 dB. Not kept; open in signoff/pending.
+17. **The CS current follows the supply.** CSD = VDD - V_SG(M_CSP) moves 0.33 to 0.68 V
+    over the corners while the bias diode MDCN sits at its V_GS; at L = 0.13 um the
+    current rises ~20 % per 0.3 V, so gm_CS/gm_CG is 1.50 at slow_hot and 1.67 at fast_hot
+    although the trim holds gm_CG. The balance spreads 1.25 dB over the corners (slow_cold
+    +0.35, fast_hot -0.90 dB extracted). Fixed only in part: the CS is sized to centre it
+    (7.0 um PMOS fingers in the VB_CSN legs), its bias diode is one 2 um finger of M_CSN
+    for matching.
+18. **MIM.g.** The kit's deck allows at most 5625 um2 per MIM; C_IN (100 x 100 um), the
+    decoupling and CR2 broke it. Fix: C_IN is one 75 x 75 um MIM (8.4 pF), the decoupling
+    eight, CR2 two. C_IN's smaller bottom plate (50 fF instead of 87 fF) pays for its
+    larger reactance.
+19. **Wire loads underestimated.** The first estimates (X 30 fF, GN and GP 8 fF, CGD 15 fF)
+    were a third to a quarter of what the first drawn core extracted (X 90 fF, GN and GP
+    31 fF). A capacitance at GN or GP loads X through the 1.5 pF couplings. Fix: the
+    estimates follow the extraction, and the layout moved X, GN, GP inward (X 72 fF).
+20. **Wire loads are ideal elements to LVS.** Fix: the drawn leaf cells hold devices
+    only; the schematic runs include spice/lentacal_core_est.spice, the same hierarchy
+    with the estimates at RFIN, X, CGD, CSD, OUTP and OUTN (GN and GP are inside
+    lentacal_cs and have no estimate).
+21. **NF at slow_hot over the limit on the extracted core** (5.52 dB). Fix: RBLD and RDBL
+    doubled (1 um x 2.8 um units), which took 0.08 dB off the bleed's share, and R1 raised
+    from 5 to 6 units with RV lengthened to keep its drop (5.44 dB).
+22. **Layout** (first drawn core): a guard-ring tie drawn with end extension shorted every
+    gate to VSS; a rerun loaded the saved cell and doubled the placements; the resistor
+    generator's default M2 heads shorted R1; gate bars within 0.1 um of the source/drain
+    vias broke M2.b; the two VSS rails were joined only through the substrate, which LVS
+    reports as a resistor fed through the substrate; `80/32` in Tcl is integer division
+    and drew M_SRC 64 um wide; via anchors at the wrong finger end opened every source.
+    Each was mended in layout/lentacal_core.tcl.
+
+## Gain
+
+The gain row (at least 10 dB at every corner, extracted) and the function rows are not
+met. Best figures, run S2: 9.69 dB at tt, 9.86 dB at slow_cold, 8.79 dB at slow_hot and
+9.12 dB at fast_hot on the extracted core; the tone transient agrees within 0.01 dB.
+
+The gain is 2 gm_CG |Z_mixer| times the share of the CG current that reaches the mixer
+(|Y_mixer path| / |Y(CGD)|) times v(X)/v(RFIN). gm_CG is set by the match against the
+capacitance at RFIN: 650 to 690 fF allow 14 to 16.3 mS at 46 ohm. At CGD the mixer path
+(6.7 mS, ~130 fF) shares the current with about 2 mS (R1 0.7, the CG's own output
+conductance ~0.7, the bleed, R3) and 110 fF of drains plus 57 fF of wiring: the share is
+0.70 (-3.1 dB). With 146 ohm of mixer, 2 x 16.3 mS x 146 ohm is 13.5 dB, less 3.1 dB at
+CGD and 0.3 dB at C_IN, 10.1 dB at best; slow_hot loses 1 dB more to the stack (failure
+16). 10 dB at slow_hot needs about 1.2 dB: the other conductance and capacitance at CGD
+halved (a cascode does not fit 1.08 V, and the kit has no inductor model), or 100 fF less
+at RFIN (the pad and C_IN's plate alone are 155 fF).
+
+| attempt | change | result |
+|---|---|---|
+| E1 | M_CG 120 um at ~1.15 mA, R1 current from an untrimmed leg | capacitance at RFIN 619 fF, CGD 350 fF in all; 10.19 dB tt, 9.30 dB slow_hot (schematic, first wire estimates) |
+| E2 | R1 current from I_core (untrimmed), M_CG 90 um | the R1 drop follows I_core: 0.38 V slow_cold, 0.55 V slow_hot; M_CG into triode at slow_hot; 9.26 dB slow_hot |
+| E3 | R1 current as V_SG/RV, replica drop 0.05 V, CS 48/48 um | 10.28 dB tt, 9.65 dB slow_hot with the first estimates; 9.40 and 8.78 dB with estimates from the first extraction |
+| E4 | trim target 47 to 46 ohm | +0.17 dB |
+| E5 | R1 8 units, RV scaled | R1 drop up 0.05 V, M_CG margins negative at slow_hot and fast_hot; 8.68 dB slow_hot |
+| E6 | two diodes clamping VG_CG at fast, hot corners | +0.3 dB at fast_hot; NF at slow_hot 5.58 to 5.67 dB |
+| E7 | bleed sink on its own trimmed legs (failure 16), extracted | 9.19 dB slow_hot; bleed in triode, -1.19 dB balance and 5.55 dB NF at fast_hot |
+
+## Where the cells differ from the plan
+
+- C_IN is 8.4 pF, not ~15 pF (failure 18).
+- gm_CS is 20 to 24 mS, not 25 to 30 mS: it is set by the output balance and the
+  capacitance at RFIN.
+- R1 carries 16 V_SG/RV rather than a V/R current on an R1 unit; RV is a narrow rppd of
+  the same sheet, not a unit of the array.
+- R3 and R4 (~10 kohm DC returns) are narrow rppd outside the array.
+- The lag cap at CSD is not placed: the phase is -0.9 to -5.1 deg at the corners (run S2),
+  well inside 10 deg.
