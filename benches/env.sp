@@ -1,6 +1,7 @@
 * the deck defines VSRC (node SRC, the antenna's open-circuit voltage) and VSUP
 * (node SUP, the board supply), and the parameters code, tcorner (the corner's
-* temperature), vcm (the mixer's dc level), iref and tiref (when iref arrives)
+* temperature), vcm (the mixer's dc level), iref, tiref (when iref arrives), and
+* codealt, ton, toff (a second code for a window of the transient)
 
 * 50 ohm source held at 290 K for noise, dc-coupled to ground as an antenna is.
 * dtemp moves a resistor's noise temperature; an instance temp= does not.
@@ -23,12 +24,12 @@ RGND GNDL 0 0.1
 BIREF 0 IREF I = {iref/vdd}*v(sup)*(time >= {tiref} ? 1 : 0)
 RIREF IREF 0 1meg
 
-* trim pins, 0 V or the supply through 1 kohm
-ET0 T0 0 SUP 0 {floor(code/1)-2*floor(code/2)}
-ET1 T1 0 SUP 0 {floor(code/2)-2*floor(code/4)}
-ET2 T2 0 SUP 0 {floor(code/4)-2*floor(code/8)}
-ET3 T3 0 SUP 0 {floor(code/8)-2*floor(code/16)}
-ET4 T4 0 SUP 0 {floor(code/16)-2*floor(code/32)}
+* trim pins, 0 V or the supply through 1 kohm; the code is codealt from ton to toff, with 20 ns edges
+BT0 T0 0 V = v(sup)*({floor(code/1)-2*floor(code/2)} + (min(max((time-{ton})/20n, 0), 1) - min(max((time-{toff})/20n, 0), 1))*({floor(codealt/1)-2*floor(codealt/2)} - {floor(code/1)-2*floor(code/2)}))
+BT1 T1 0 V = v(sup)*({floor(code/2)-2*floor(code/4)} + (min(max((time-{ton})/20n, 0), 1) - min(max((time-{toff})/20n, 0), 1))*({floor(codealt/2)-2*floor(codealt/4)} - {floor(code/2)-2*floor(code/4)}))
+BT2 T2 0 V = v(sup)*({floor(code/4)-2*floor(code/8)} + (min(max((time-{ton})/20n, 0), 1) - min(max((time-{toff})/20n, 0), 1))*({floor(codealt/4)-2*floor(codealt/8)} - {floor(code/4)-2*floor(code/8)}))
+BT3 T3 0 V = v(sup)*({floor(code/8)-2*floor(code/16)} + (min(max((time-{ton})/20n, 0), 1) - min(max((time-{toff})/20n, 0), 1))*({floor(codealt/8)-2*floor(codealt/16)} - {floor(code/8)-2*floor(code/16)}))
+BT4 T4 0 V = v(sup)*({floor(code/16)-2*floor(code/32)} + (min(max((time-{ton})/20n, 0), 1) - min(max((time-{toff})/20n, 0), 1))*({floor(codealt/16)-2*floor(codealt/32)} - {floor(code/16)-2*floor(code/32)}))
 RT0 T0 TRIM0 1k
 RT1 T1 TRIM1 1k
 RT2 T2 TRIM2 1k

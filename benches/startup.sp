@@ -1,7 +1,7 @@
 * lentacal start-up: the supply ramps from 0 to {vdd} in {tramp} at trim code {code}
 .include ../spice/lentacal_core_est.spice
 .include ../spice/lentacal.spice
-.param tcorner=27 vcm=0 iref=10u tiref=0
+.param tcorner=27 vcm=0 iref=10u tiref=0 codealt=0 ton=0 toff=0
 .param tramp=10u code=14
 .include env.sp
 VSRC SRC 0 dc 0

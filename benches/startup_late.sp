@@ -1,7 +1,7 @@
 * lentacal start-up with iref arriving {tlate} after the supply reaches 90%
 .include ../spice/lentacal_core_est.spice
 .include ../spice/lentacal.spice
-.param tcorner=27 vcm=0 iref=10u
+.param tcorner=27 vcm=0 iref=10u codealt=0 ton=0 toff=0
 .param tramp=10u code=14 tlate=2u late=0
 .param tiref={late*(0.9*tramp+tlate)}
 .include env.sp

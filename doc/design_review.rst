@@ -140,4 +140,4 @@ Second round
      - trim span too narrow
      - major
      - I_T = I_unit (12 + code), spanning 3.6; start-up liveness threshold moved to 0.3 mA
-     - rf prints the code at every corner and crossing; trim row; tests/startup_post.test
+     - rf prints the code at every corner, crossing and on the extracted core; trim row; rows trim_step_up and trim_step_back (code 0 to 31 and back while running); tests/startup_post.test

@@ -39,7 +39,7 @@ proc ::bench::deck_text {title code sources control} {
         lappend lines ".include \"$root/spice/lentacal_core_est.spice\""
     }
     lappend lines ".include \"$root/spice/lentacal.spice\"" \
-        ".param code=$code tcorner=$::env(SIGNOFF_TEMP) vcm=0 iref=10u tiref=0" \
+        ".param code=$code tcorner=$::env(SIGNOFF_TEMP) vcm=0 iref=10u tiref=0 codealt=0 ton=0 toff=0" \
         ".include \"$root/benches/env.sp\"" \
         {*}$sources \
         ".control" "set num_threads=1" "set wr_vecnames" "set wr_singlescale" \

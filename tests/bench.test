@@ -76,7 +76,7 @@ test deck-text {the deck includes header, cells, hierarchy and fixture in order,
         lappend order [string first $key $text]
     }
     list [expr {$order eq [lsort -integer $order] && [lindex $order 0] >= 0}] \
-        [regexp -line {^\.param code=22 tcorner=-20 vcm=0 iref=10u tiref=0$} $text]
+        [regexp -line {^\.param code=22 tcorner=-20 vcm=0 iref=10u tiref=0 codealt=0 ton=0 toff=0$} $text]
 } -result {1 1}
 
 test deck-text-drawn {an extracted lentacal_core in the netlist replaces the hand-written hierarchy} -setup {

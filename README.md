@@ -67,6 +67,7 @@ rf_schematic bench). Corners: tt; slow_cold (ss, 1.08 V, -20 C); slow_hot (ss, 1
 | model gain against transistors (section 4) | within 0.5 dB | | | | | not built yet |
 | NF at typical (stretch, section 5) | <= 4.0 dB | 4.85 dB | | | | missed |
 | start-up with IREF 2 us late (project's own) | <= 5 us | | 4.50 us, slow_cold | | | met |
+| trim code stepped 0 to 31 and back while running, current after 4 us against the new code's operating point (project's own) | 0.98 to 1.02 | 1.000 | 0.999, slow_cold | | | met |
 | I_core change, IREF 5 to 20 uA (project's own) | <= 1 % | | 0.0064 %, fast_hot | | | met |
 | DC drawn by each output from a 0.6 V mixer (project's own) | <= 100 uA | | 66 uA | | | met |
 
@@ -103,7 +104,7 @@ signoff/lentacal.toml today; signoff/lentacal_core.toml ends SIGNOFF PASS.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/lentacal.toml | models | the locked limits (signoff/lentacal.limits.toml, unchanged): rf and tone on the extracted lentacal_core and the bias schematic at every corner and over 30 mismatch samples; startup, startup_late, outdc and bias decks; rf_schematic for the trim on schematic transistors; the planted start-up fault |
+| signoff/lentacal.toml | models | the locked limits (signoff/lentacal.limits.toml, unchanged): rf and tone on the extracted lentacal_core and the bias schematic at every corner and over 30 mismatch samples; startup, startup_late, trim_step, outdc and bias decks; rf_schematic for the trim on schematic transistors; the planted start-up fault |
 | signoff/lentacal_core.toml | analog | the drawn core: DRC (the kit's KLayout deck), LVS, extraction, its own row (benches/core.sp), the planted layout fault |
 
 ## Files
@@ -113,7 +114,7 @@ signoff/lentacal.toml today; signoff/lentacal_core.toml ends SIGNOFF PASS.
 | xschem/ | the four leaf cells, one block a file, with each device's current and the reason for its size |
 | spice/ | lentacal_core.spice and lentacal.spice (hand-written hierarchy); lentacal_core_est.spice, the core with estimated wire loads for the schematic runs |
 | layout/ | lentacal_core.tcl (the drawn core), rules.tcl (LU.b and wide-metal spacing), plot.tcl (the PNG) |
-| benches/ | env.sp (the bench environment), rf.tcl and tone.tcl (command benches that run the trim procedure), startup.sp, startup_late.sp, outdc.sp, bias.sp, core.sp |
+| benches/ | env.sp (the bench environment), rf.tcl and tone.tcl (command benches that run the trim procedure), startup.sp, startup_late.sp, trim_step.sp, outdc.sp, bias.sp, core.sp |
 | tcl/ | trim.tcl (the trim procedure), measure.tcl, bench.tcl, crossings.tcl |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two configurations, the locked limits and pending |

@@ -86,7 +86,10 @@ end at the four corners. The crossings reach code 9 at ss with bcs passives, 85 
 
 Nominal at the corners, extracted (run S2): -0.17 dB tt, +0.35 dB slow_cold, -0.32 dB
 slow_hot, -0.90 dB fast_hot; phase -0.9 to -5.1 deg. The 30 mismatch samples at tt read
--0.81 to +0.35 dB and -5.3 to -3.9 deg. The drift over the corners is failure 17.
+-0.81 to +0.35 dB and -5.3 to -3.9 deg, a sigma of 0.29 dB and 0.37 deg; the plan's
+3 sigma of 0.4 dB is not met. A CS bias diode of four fingers instead of one (a scratch
+copy, 30 samples) cut sigma to 0.19 dB only, so the diode is not the only source. The
+drift over the corners is failure 17.
 
 ## Noise
 
@@ -111,8 +114,9 @@ the four corners (row iref_shift, run S2). With IREF arriving 2 us after the sup
 reaches 90 %, the supply current settles within 4.5 us (row startup_late, slow_cold, code
 31). The live operating point is 1.05 mA at its lowest (slow_cold, code 0); a core that
 never started draws about 1 uA, so the startup post script refuses an operating point
-below 0.3 mA. The trim code stepped 0 to 31 and back while running has not been run
-(signoff/pending).
+below 0.3 mA. With the code stepped from 0 to 31 and back while running (20 ns edges on
+the trim pins), the supply current 4 to 5 us after each step is within 0.1 % of the
+operating point of the new code at every corner (rows trim_step_up and trim_step_back).
 
 ## Crossings
 
