@@ -1,5 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lentacal_core.tcl
-
 # devices: w total, nf fingers; centre x y in um
 set devices {
   MSRC  sg13_lv_nmos {w 80 l 0.3  nf 32}   247   29.5

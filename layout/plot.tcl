@@ -1,4 +1,3 @@
-# tclsh layout/plot.tcl ?png? ?width_px?: rasterise build/layout/lentacal_core.mag and its cells
 set png [expr {$argc > 0 ? [lindex $argv 0] : "doc/plots/lentacal_core_layout.png"}]
 set width [expr {$argc > 1 ? [lindex $argv 1] : 900}]
 set dir build/layout
