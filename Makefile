@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 GDS := build/layout/lentacal_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlist layout rules sim bias crossings plots test tcltest signoff clean
+.PHONY: netlist layout rules sim bias crossings plots model linearity datasheet test tcltest signoff clean
 
 netlist: $(NETLISTS)
 
@@ -41,13 +41,22 @@ crossings: netlist layout
 plots: layout
 	tclsh layout/plot.tcl doc/plots/lentacal_core_layout.png 900
 
+model:
+	tclsh model/run.tcl
+
+linearity: netlist layout
+	tclsh tcl/linearity.tcl
+
+datasheet: linearity
+	tclsh tcl/datasheet.tcl
+
 tcltest:
 	tclsh tests/all.tcl
 
 signoff: netlist layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-test: tcltest rules signoff
+test: tcltest model rules signoff
 
 clean:
 	rm -rf build

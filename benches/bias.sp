@@ -40,7 +40,7 @@ let i_csn_finger_ua = -1e6*i(vund)
 echo "i_csn_finger_ua = $&i_csn_finger_ua"
 let i_bld_unit_ua = 1e6*i(vubd)
 echo "i_bld_unit_ua = $&i_bld_unit_ua"
-* what r1 carries in the core: 32 m_src units less 16 bleed units
+* r1 current in the core, 32 m_src units less 16 bleed units
 let i_r1_ua = 32*i_src_unit_ua - 16*i_bld_unit_ua
 echo "i_r1_ua = $&i_r1_ua"
 let vdd_minus_vb_bld = v(vdd) - v(vb_bld)
@@ -71,7 +71,7 @@ echo "iref_shift_pct = $&iref_shift_pct"
 let inj20_pct = 100*@n.xbias.xmsu1.nsg13_lv_nmos[ids]/@n.xbias.xmn1.nsg13_lv_nmos[ids]
 echo "inj20_pct = $&inj20_pct"
 
-* trim law at codes 0 and 31 against 14: (12 + code)/26
+* trim law (12 + code)/26 at codes 0 and 31 against 14
 alterparam iref=10u
 alterparam code=0
 reset

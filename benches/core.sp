@@ -15,8 +15,8 @@ VIN BWI RFIN 0
 CPAD RFIN PADQ 100f
 RPAD PADQ VSS 32.6
 
-* bias at the bias generator's typical outputs (code 14, tt), through 10 kohm with 10 pF;
-* vg_cg and vb_bld sit below vdd, as the replica and the bleed diode hold them
+* bias at the generator's typical outputs (code 14, tt), through 10 kohm with 10 pF
+* vg_cg and vb_bld are set from vdd, as the replica and the bleed diode hold them
 VBG VDD BG 0.052
 VBC BC VSS 0.607
 VBB VDD BB 0.831

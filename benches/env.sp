@@ -1,10 +1,5 @@
-* the deck defines VSRC (node SRC, the antenna's open-circuit voltage) and VSUP
-* (node SUP, the board supply), and the parameters code, tcorner (the corner's
-* temperature), vcm (the mixer's dc level), iref, tiref (when iref arrives), and
-* codealt, ton, toff (a second code for a window of the transient)
-
-* 50 ohm source held at 290 K for noise, dc-coupled to ground as an antenna is.
-* dtemp moves a resistor's noise temperature; an instance temp= does not.
+* 50 ohm source at 290 K, dc-coupled to ground as an antenna is
+* dtemp sets its noise temperature, because an instance temp= does not
 RS SRC ANT 50 dtemp={16.85-tcorner}
 
 * bond wire 1.0 nH, q 20 at 2.44 GHz
@@ -14,7 +9,7 @@ RBOND BW RFIN 0.77
 CPAD RFIN PADQ 100f
 RPAD PADQ VSS 32.6
 
-* supply bond; vss through the paddle downbonds
+* supply bond, vss through the paddle downbonds
 RSUP SUP SUPL 0.5
 LSUP SUPL VDD 1n
 LGND VSS GNDL 0.2n
@@ -24,7 +19,7 @@ RGND GNDL 0 0.1
 BIREF 0 IREF I = {iref/vdd}*v(sup)*(time >= {tiref} ? 1 : 0)
 RIREF IREF 0 1meg
 
-* trim pins, 0 V or the supply through 1 kohm; the code is codealt from ton to toff, with 20 ns edges
+* trim pins through 1 kohm, codealt from ton to toff with 20 ns edges
 BT0 T0 0 V = v(sup)*({floor(code/1)-2*floor(code/2)} + (min(max((time-{ton})/20n, 0), 1) - min(max((time-{toff})/20n, 0), 1))*({floor(codealt/1)-2*floor(codealt/2)} - {floor(code/1)-2*floor(code/2)}))
 BT1 T1 0 V = v(sup)*({floor(code/2)-2*floor(code/4)} + (min(max((time-{ton})/20n, 0), 1) - min(max((time-{toff})/20n, 0), 1))*({floor(codealt/2)-2*floor(codealt/4)} - {floor(code/2)-2*floor(code/4)}))
 BT2 T2 0 V = v(sup)*({floor(code/4)-2*floor(code/8)} + (min(max((time-{ton})/20n, 0), 1) - min(max((time-{toff})/20n, 0), 1))*({floor(codealt/4)-2*floor(codealt/8)} - {floor(code/4)-2*floor(code/8)}))
@@ -38,8 +33,8 @@ RT4 T4 TRIM4 1k
 
 XDUT VDD VSS RFIN OUTP OUTN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 lentacal
 
-* passive-mixer input per side: 150 ohm, noiseless because its noise is the
-* mixer's, to the mixer's dc level, and 100 fF
+* passive-mixer input per side, 150 ohm to vcm and 100 fF
+* the 150 ohm is noiseless because its noise belongs to the mixer
 RMIXP OUTP MIXP 150 noisy=0
 VMIXP MIXP VSS {vcm}
 CMIXP OUTP VSS 100f

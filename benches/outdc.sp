@@ -1,4 +1,4 @@
-* lentacal outputs at dc: the current each draws from a mixer holding it at 0.6 V
+* lentacal output currents at dc into a mixer holding each at 0.6 V
 .include ../spice/lentacal_core_est.spice
 .include ../spice/lentacal.spice
 .param tcorner=27 code=14 vcm=0.6 iref=10u tiref=0 codealt=0 ton=0 toff=0

@@ -47,7 +47,7 @@ set untrimmed [::bench::rezin_at 14]
 set trim [::bench::trim]
 set code [dict get $trim code]
 
-# the amplifier at that code; device probes only on the schematic, since
+# the amplifier at that code; device probes only on the schematic because
 # extraction renumbers devices
 set cg {onoise_n.xdut.xcore.xcg.xmcg.nsg13_lv_nmos}
 set control [list "op"]
@@ -93,8 +93,7 @@ set nf [::measure::nf_db [lindex [::measure::vec $nd inoise_spectrum] 0] 50.0]
 ::bench::figure nf_db $nf
 ::bench::figure c_rfin_ff [expr {[lindex $yin 1]/(2*$::measure::pi*$f0)*1e15}]
 if {!$drawn} {
-    # cg noise at the difference against its noise at outp alone: negative
-    # where the cs path cancels it
+    # cg noise at the difference against outp alone
     set np [::measure::read_wrdata [file join $dir rf_noise_p.txt]]
     set cg_diff [lindex [::measure::vec $nd $cg] 0]
     set cg_p [lindex [::measure::vec $np $cg] 0]

@@ -15,7 +15,7 @@ set wr_singlescale
 op
 let iop_ma = -1e3*i(vsup)
 echo "iop_ma = $&iop_ma"
-* the operating point above has iref on; the ramp then runs without it until tiref
+* the op above has iref on, and the ramp then runs without it until tiref
 alterparam late=1
 reset
 run

@@ -1,12 +1,3 @@
-# tone.tcl -- the tone bench of lentacal (a command bench, once a corner).
-#
-# The trim procedure at this corner, then a transient of the whole amplifier
-# at that code: the supply held at {vdd} from the operating point, a -30 dBm
-# 2.44 GHz tone from the 50 ohm source starting at 2 ns. av_db is the ratio of
-# the 2.44 GHz Fourier amplitudes of v(OUTP,OUTN) and v(RFIN) over ten whole
-# periods after 2 ns of the tone; idd_ma is the supply current averaged over
-# 0.5 to 2 ns, before the tone.
-
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 source [file join [file dirname [info script]] .. tcl trim.tcl]
 
@@ -17,7 +8,7 @@ set t_tone 2e-9
 set t0 [expr {$t_tone + 2e-9}]
 set t1 [expr {$t0 + 10*$period}]
 set tstop [expr {$t1 + 0.1e-9}]
-# -30 dBm available from 50 ohm: Vpk = sqrt(8 Rs P) = 20 mV open-circuit.
+# -30 dBm available, 20 mV open-circuit
 set vpk [expr {sqrt(8*50.0*1e-6)}]
 
 set trim [::bench::trim]

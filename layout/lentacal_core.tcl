@@ -1,4 +1,4 @@
-# devices: w total, nf fingers; centre x y in um
+# devices, w in total over nf fingers, centre x y in um
 set devices {
   MSRC  sg13_lv_nmos {w 80 l 0.3  nf 32}   247   29.5
   MCG   sg13_lv_nmos {w 72 l 0.13 nf 36}   275   29.5
@@ -13,7 +13,7 @@ set devices {
   RBN   rhigh        {w 0.5 l 8}           235   10.5
   RFP   rhigh        {w 0.5 l 8}           293   10.5
 }
-# mims: side, lower-left x y
+# mim caps, side and lower-left x y
 set mims {
   CDEC1 75  -5     42
   CDEC2 75  72.2   42
@@ -114,7 +114,7 @@ proc col {name k} {
 proc gaterow {name s} {lassign $::dev($name) x y w; expr {$y + $s*($w/2. + 0.22)}}
 proc ringrow {name s} {lassign $::dev($name) x y w; expr {$y + $s*($w/2. + 0.59)}}
 proc edge {name s} {lassign $::dev($name) x y w l nf p; expr {$x + $s*($nf/2.*$p + 0.66)}}
-# resistor head s (+1 top, -1 bottom; right and left when turned) of unit k
+# head s of resistor unit k, +1 top and -1 bottom (right and left when turned)
 proc head {name s {k 0}} {
   lassign $::dev($name) x y w l nx orient
   set d [expr {$s*($l/2. + 0.28)}]
@@ -159,7 +159,7 @@ proc hvia {x y} {
 }
 proc top {x y} {stack $x $y 6 7}
 
-# rails: vss, vdd, vss; vss rails joined at both ends
+# rails vss, vdd and vss, the vss rails joined at both ends
 foreach yc [list $ybot $ymid $ytop] {
   foreach layer {metal1 metal2} {rect $layer $x0 [expr {$yc-1}] $width [expr {$yc+1}]}
   rect via1 [expr {$x0+0.5}] [expr {$yc-0.31}] [expr {$width-0.5}] [expr {$yc+0.31}]
@@ -170,7 +170,7 @@ foreach x [list [expr {$x0+1.5}] [expr {$width - 1.5}]] {
   stack $x $ytop 2 3
 }
 
-# x: msrc drains and mcg sources on one bar, topmetal2 stub to cin, ccn and ccp
+# x from msrc drains and mcg sources on one bar, topmetal2 stub to cin, ccn and ccp
 set xx 262
 set yx [sdbar MSRC 1 -1 $xx]
 sdbar MCG 0 -1 $xx
@@ -181,7 +181,7 @@ wire metal7 2 260 -5 270 -5
 top 260 -5
 top 270 -5
 
-# cgd: mcg and mbld drains on one bar, to ca and r1
+# cgd from mcg and mbld drains on one bar to ca and r1
 set xd 316
 set yd [sdbar MCG 1 1 $xd]
 sdbar MBLD 1 1 $xd
@@ -189,7 +189,7 @@ stack $xd $yd 3 7
 wire metal7 2 $xd $yd $xd 46
 top $xd 46
 
-# csd: mcsn and mcsp drains on one bar, to cb and rfp
+# csd from mcsn and mcsp drains on one bar to cb and rfp
 sdbar MCSN 1 1 $xd
 set ys [sdbar MCSP 1 1 $xd]
 stack $xd $ys 3 7
@@ -206,7 +206,7 @@ wire metal2 0.4 218 [hy RSRC 1] 218 $ytop
 rtie RSRC 1 $ytop 0
 tie MSRC 1 $ytop
 
-# gates: vb_cs, vg_cg, vb_bld on metal4 to the left edge
+# gates vb_cs, vg_cg and vb_bld on metal4 to the left edge
 set gy [gatebar MSRC 1 234]
 wire metal2 0.3 234 $gy 234 33
 stack 234 33 2 4
@@ -234,7 +234,7 @@ hvia 326.5 [hy RBLD 1]
 wire metal2 0.4 326.5 [hy RBLD 1] 326.5 $ymid
 rtie RBLD 1 $ytop 0
 
-# r1 and r2 array, units 0-9: d a a a b a a a d d
+# r1 (a), r2 (b) and dummies (d) in one array, units 0 to 9 as d a a a b a a a d d
 foreach k {0 8 9} {
   foreach s {1 -1} {strap [hx RU $s $k] [hy RU $s $k] [expr {[hy RU $s $k] + $s*1.0}]}
 }
@@ -256,7 +256,7 @@ stack [hx RU -1 7] [hy RU -1 7] 2 4
 wire metal4 0.8 $xd [hy RU -1 7] [hx RU -1 7] [hy RU -1 7]
 wire metal4 0.8 $xd $yd $xd [hy RU -1 7]
 
-# r2b: unit 4 top to cr2a and cr2b
+# r2b from unit 4 top to cr2a and cr2b
 set xr 376
 set yr 33.5
 hvia [hx RU 1 4] [hy RU 1 4]
@@ -268,7 +268,7 @@ wire metal7 2 $xr -6 $xr 46
 top $xr 46
 top $xr -6
 
-# outn: unit 4 bottom, r4 and the cb bottom plate
+# outn on unit 4 bottom, r4 and the cb bottom plate
 set xo [hx RU -1 4]
 hvia $xo [hy RU -1 4]
 stack $xo [hy RU -1 4] 2 3
@@ -285,7 +285,7 @@ wire metal2 0.4 $ax $ay $ax $ybot
 lassign $dev(R4) x y
 strap [expr {$x - 4}] [expr {$y - 0.65}] $ybot
 
-# outp: r3 and the ca bottom plate
+# outp on r3 and the ca bottom plate
 lassign [head R3 -1] ax ay
 hvia $ax $ay
 stack $ax $ay 2 5
@@ -318,7 +318,7 @@ wire metal4 0.6 289.5 [expr {$y - 0.7}] 289.5 $ymid
 stack 289.5 $ymid 2 4
 tie MCSP 1 $ymid
 
-# gn: gate bar, rbn and the ccn bottom plate
+# gn on the gate bar, rbn and the ccn bottom plate
 set gy [gatebar MCSN -1 248]
 wire metal2 0.3 248 $gy 248 3
 stack 248 3 2 5
@@ -331,7 +331,7 @@ wire metal4 0.4 [expr {$x0+0.2}] [hy RBN 1] {*}[head RBN 1]
 pin VB_CSN metal4 [expr {$x0+0.3}] [hy RBN 1]
 rtie RBN -1 $ybot 0
 
-# gp: gate bar, rfp and the ccp bottom plate; rfp top to csd
+# gp on the gate bar, rfp and the ccp bottom plate, rfp top to csd
 set gy [gatebar MCSP -1 281]
 wire metal2 0.3 281 $gy 281 3
 stack 281 3 2 5
@@ -343,7 +343,7 @@ stack {*}[head RFP 1] 2 3
 wire metal3 0.4 {*}[head RFP 1] [hx RFP 1] $ys
 rtie RFP -1 $ybot 0
 
-# supply: decap and cr2 bottom plates to vss, decap top plates to vdd
+# decap and cr2 bottom plates to vss, decap top plates to vdd
 foreach {name dx} {CDEC1 0 CDEC2 0 CDEC3 0 CDEC4 0 CDEC5 0 CDEC6 0 CDEC7 0 CDEC8 0 CR2A 20 CR2B 20} {
   lassign $mim($name) x y h
   set x [expr {$x + $dx}]
@@ -372,7 +372,7 @@ select top cell
 writeall force
 gds write lentacal_core.gds
 
-# magic leaves the resistor markers out: extblock (111/0) on rppd and rhigh, nsd (7/0) on rhigh
+# magic leaves out the resistor markers, so extblock (111/0) is added on rppd and rhigh and nsd (7/0) on rhigh
 proc boundary {layer x1 y1 x2 y2} {
   set xy [binary format I* [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]
   return "[binary format S 4]\x08\x00[binary format SccS 6 13 2 $layer][binary format SccS 6 14 2 0][binary format S [expr {[string length $xy] + 4}]]\x10\x03$xy[binary format S 4]\x11\x00"

@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl plot.tcl]
+
 set png [expr {$argc > 0 ? [lindex $argv 0] : "doc/plots/lentacal_core_layout.png"}]
 set width [expr {$argc > 1 ? [lindex $argv 1] : 900}]
 set dir build/layout
@@ -62,34 +64,16 @@ set x0 [tcl::mathfunc::min {*}$xs]
 set y0 [tcl::mathfunc::min {*}$ys]
 set s [expr {double($width) / ([tcl::mathfunc::max {*}$xs] - $x0)}]
 set height [expr {int(ceil(([tcl::mathfunc::max {*}$ys] - $y0) * $s)) + 1}]
-set row [string repeat \xff\xff\xff $width]
-set img [lrepeat $height $row]
+set img [::plot::raster $width $height]
 foreach {l rgb} $colours {
   if {$rgb eq "" || ![info exists rects($l)]} continue
-  set px [binary format c3 $rgb]
   foreach {x1 y1 x2 y2} $rects($l) {
     set c1 [expr {int((min($x1,$x2) - $x0) * $s)}]
     set c2 [expr {max($c1, int((max($x1,$x2) - $x0) * $s) - 1)}]
     set r1 [expr {$height - 1 - int((max($y1,$y2) - $y0) * $s)}]
     set r2 [expr {max($r1, $height - 1 - int((min($y1,$y2) - $y0) * $s))}]
-    set fill [string repeat $px [expr {$c2 - $c1 + 1}]]
-    for {set r $r1} {$r <= $r2} {incr r} {
-      lset img $r [string replace [lindex $img $r] [expr {3*$c1}] [expr {3*$c2+2}] $fill]
-    }
+    ::plot::rect img $c1 $r1 $c2 $r2 $rgb
   }
 }
-
-# png: filter 0 on every row, one zlib stream
-proc chunk {type data} {
-  set c [binary format Ia4 [string length $data] $type]
-  append c $data [binary format I [zlib crc32 $type$data]]
-}
-set raw {}
-foreach r $img {append raw \x00 $r}
-set out [open $png wb]
-puts -nonewline $out \x89PNG\r\n\x1a\n
-puts -nonewline $out [chunk IHDR [binary format IIccccc $width $height 8 2 0 0 0]]
-puts -nonewline $out [chunk IDAT [zlib compress $raw 9]]
-puts -nonewline $out [chunk IEND {}]
-close $out
+::plot::png $png $img
 puts "wrote $png ${width}x$height"

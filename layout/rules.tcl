@@ -47,8 +47,8 @@ proc rules::real8 {data pos} {
     return $value
 }
 
-# cells: name -> {shapes {layer {rect ...}} refs {...}}; coordinates are
-# twice the database units so that half a width stays an integer
+# coordinates are kept at twice the database units, so that half a width
+# stays an integer
 proc rules::read_gds {path} {
     variable gds_layers
     variable slant_step_um
@@ -214,7 +214,7 @@ proc rules::read_gds {path} {
     return [dict create unit_um $unit_um step $step cells $cells]
 }
 
-# matrix {a b c d}: x' = a x + b y, y' = c x + d y
+# matrix {a b c d} for x' = a x + b y, y' = c x + d y
 proc rules::transform_of {strans mag angle} {
     set flip [expr {($strans & 0x8000) ? -1 : 1}]
     set quarter [expr {$angle / 90.0}]
@@ -232,10 +232,9 @@ proc rules::transform_of {strans mag angle} {
 }
 
 # polygons to rectangles
-#
-# a slanted edge is only approximated: it is followed in steps of
-# slant_step_um, each step taking the edge's x at its middle
 
+# a slanted edge is followed in steps of slant_step_um, each taking the
+# edge's x at its middle
 proc rules::polygon_rects {xy step} {
     set n [expr {[llength $xy] / 2}]
     if {$n > 1 && [lindex $xy 0] == [lindex $xy end-1] && [lindex $xy 1] == [lindex $xy end]} {
@@ -298,7 +297,7 @@ proc rules::polygon_rects {xy step} {
     return [rows_to_rects $rows]
 }
 
-# rows: y1 y2 spans ...; stacks equal spans of neighbouring rows
+# equal spans of neighbouring rows stacked
 proc rules::rows_to_rects {rows} {
     set open [dict create]
     set out {}
@@ -461,11 +460,9 @@ proc rules::transform_rects {rects matrix step} {
 }
 
 # boolean operations on rectangles
-#
-# a span list is flat {lo hi lo hi ...}, sorted and disjoint; an
-# expression is a layer name or {or|and|not A B ...}, where not is A less
-# the rest
 
+# span lists are flat {lo hi lo hi ...}, sorted and disjoint
+# an expression is a layer or {or|and|not A B ...}, where not is A less the rest
 proc rules::merge_spans {spans} {
     set out {}
     set started 0
@@ -563,7 +560,7 @@ proc rules::vacant {expression present} {
     return 0
 }
 
-# sweep along x: disjoint rectangles of the expression
+# sweep along x to disjoint rectangles
 proc rules::sweep {expression layers} {
     set names [dict keys $layers]
     set xs {}
@@ -649,9 +646,8 @@ proc rules::grow {rects amount} {
     return $out
 }
 
-# run command {*}$command box layers on each tile of the layers' extent,
-# with halo more on each side, and keep what falls in the tile; the result
-# is disjoint rectangles
+# the command runs on each tile grown by halo, and only what falls inside
+# the tile itself is kept
 proc rules::tiled {command layers tile {halo 0}} {
     set box [bbox [dict values $layers]]
     if {$box eq ""} { return {} }
@@ -726,11 +722,8 @@ proc rules::opening {region radius tile} {
 }
 
 # edges
-#
-# boundary edges of disjoint rectangles by side: left, right, bottom, top
-# faces (outward normal -x, +x, -y, +y); each maps a coordinate to its
-# span list
 
+# boundary edges by the side they face, each coordinate mapped to its spans
 proc rules::edges {rects} {
     foreach side {x1 x2 y1 y2} { set at($side) [dict create] }
     foreach rect $rects {
@@ -757,13 +750,9 @@ proc rules::edges {rects} {
 }
 
 # wide-metal spacing
-#
-# only facing Manhattan edges are measured, edge to edge, and nothing between
-# them is looked for; the nearer shape is found on its own
-#
-# result: dict with state (nowide, noface or measured), and for measured the
-# space and where it is, in internal units
 
+# only facing Manhattan edges are measured, edge to edge. Nothing between them
+# is looked for, because the nearer shape is found on its own.
 proc rules::wide_space {metal wide run window} {
     if {![llength $wide]} { return [dict create state nowide] }
 
@@ -849,8 +838,7 @@ proc rules::tie_index {ties size} {
     }
 }
 
-# distance from a point to the nearest tie, and that tie's index; rings of
-# bins are searched outward until none can hold a nearer tie
+# rings of bins are searched outward until none can hold a nearer tie
 proc rules::nearest_tie {x y} {
     variable tie_rects
     variable tie_bins
@@ -888,10 +876,9 @@ proc rules::nearest_tie {x y} {
     list $best $which
 }
 
-# an upper bound of min(a, b) over a cell, from the distances a and b to two
-# ties at its corners: any blend of two convex distances is convex, so the
-# blend's largest value is at a corner, and min(a, b) is below every blend;
-# half and half is exact on the ridge midway between two parallel ties
+# upper bound of min(a, b) over a cell, from the corner distances a and b to
+# two ties. Every blend of a and b is convex and above min(a, b), so its
+# largest corner value bounds the cell, and the lowest such bound is taken.
 proc rules::blend_bound {a b} {
     set slopes {}
     foreach da $a db $b { lappend slopes [expr {$da - $db}] }
@@ -914,8 +901,7 @@ proc rules::blend_bound {a b} {
     return $bound
 }
 
-# largest distance from any point of the N+ rectangles to the nearest tie:
-# each cell is split until its upper bound is within the tolerance of the
+# cells are split until their upper bound is within the tolerance of the
 # largest distance found
 proc rules::farthest_point {nplus ties tolerance} {
     variable tie_bin_um
@@ -993,9 +979,7 @@ proc rules::tile_units {} {
 proc rules::units {um} { expr {round($um / [unit_um])} }
 proc rules::um {value} { expr {$value * [unit_um]} }
 
-# results: rule -> dict with state measured (margin_um, value_um, where_um,
-# broken), nowide, noface, or cannot (reason); rules are compared in
-# internal units, so a space equal to the rule holds
+# rules are compared in internal units, so a space equal to the rule holds
 proc rules::measure {path {top ""}} {
     variable unit
     variable metal_rules
@@ -1008,8 +992,8 @@ proc rules::measure {path {top ""}} {
     set tile [tile_units]
     set results [dict create]
 
-    # pwell is everything outside NWell and PWell:block; the 1 nm slot that
-    # the kit cuts at the rim of a digisub area is left out
+    # pwell is everything outside NWell and PWell:block. The 1 nm slot that
+    # the kit cuts at the rim of a digisub area is left out.
     set nplus [boolean {not activ psd nsdblock nwell pwellblock} $layers $tile]
     set ties [boolean {not {and activ psd} nwell pwellblock} $layers $tile]
     if {![llength $nplus]} {

@@ -1,5 +1,5 @@
-* the core with estimated wire loads, for runs on the schematic; the drawn core's
-* own come from its extraction
+* estimated wire loads for runs on the schematic
+* the drawn core takes its own from extraction
 .subckt lentacal_core RFIN OUTP OUTN VG_CG VB_CS VB_BLD VB_CSN VDD VSS
 XCG VDD VSS RFIN X CGD VG_CG VB_CS VB_BLD lentacal_cg
 XCS VDD VSS X VB_CSN CSD lentacal_cs

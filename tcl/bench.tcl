@@ -22,8 +22,8 @@ proc ::bench::setup {} {
     ::measure::num $::env(SIGNOFF_TEMP) SIGNOFF_TEMP
 }
 
-# An extracted lentacal_core comes in the netlist itself; the hand-written
-# hierarchy is included only when the netlist holds the leaf schematics.
+# an extracted core arrives inside the netlist, so the hand-written hierarchy
+# is included only beside the leaf schematics
 proc ::bench::core_drawn {netlist} {
     if {![file isfile $netlist]} { error "netlist not found: $netlist" }
     set f [open $netlist r]; set text [read $f]; close $f
@@ -62,8 +62,7 @@ proc ::bench::ac_sources {} {
     return [list "VSRC SRC 0 dc 0 ac 1" "VSUP SUP 0 dc {vdd}"]
 }
 
-# Re(Zin) looks into RFIN from the bond wire, pad included; the current into
-# RFIN is -i(VSRC).
+# re(zin) into rfin, pad included
 proc ::bench::rezin_at {code} {
     variable f0
     set name trim_code$code
@@ -74,17 +73,15 @@ proc ::bench::rezin_at {code} {
     return [::measure::rezin [lindex [::measure::vec $data v(rfin)] 0] [lindex [::measure::vec $data iin] 0]]
 }
 
-# Re(Zin) falls as gm_CG rises, and the match sits close to the capacitance
-# wall, so a target under the window's centre buys gain and distance from the
-# wall; a trim step is 0.7 to 0.9 ohm, so 46 ohm lands at least 0.5 ohm
-# inside the 45 ohm edge.
+# the target sits under the window's centre because the match lies close to
+# the capacitance wall; a step of 0.7 to 0.9 ohm keeps 46 ohm 0.5 ohm inside 45
 variable ::bench::trim_target 46.0
 proc ::bench::trim {} {
     variable trim_target
     return [::trim::search ::bench::rezin_at -target $trim_target -lo 45.0 -hi 55.0]
 }
 
-# Every name must be in the log exactly once, as a finite number.
+# each name once in the log, as a finite number
 proc ::bench::read_tagged {log tag names} {
     if {![file isfile $log]} { error "log not found: $log" }
     set f [open $log r]; set text [read $f]; close $f

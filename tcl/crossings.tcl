@@ -19,13 +19,14 @@ set crossings {
 proc slurp {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
 proc spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
 
+# limits and config with the crossings as corners, faults left out
 file mkdir $out
 set limits [slurp [file join $root signoff lentacal.limits.toml]]
 regsub -all {\[\[corner\]\]\n(?:[a-z]+ = [^\n]*\n)+\n?} $limits {} limits
 set corners {}
-foreach {name process vdd temp res} $crossings {
+foreach {name process vdd temp passives} $crossings {
     append corners "\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\n"
-    if {$res ne "typ"} { append corners "res = \"$res\"\ncap = \"$res\"\nhbt = \"$res\"\n" }
+    if {$passives ne "typ"} { append corners "res = \"$passives\"\ncap = \"$passives\"\nhbt = \"$passives\"\n" }
     append corners "\n"
 }
 regsub {\n\[models\]} $limits "\n$corners\[models\]" limits
@@ -42,6 +43,7 @@ set rc [catch {exec {*}$run 2>@1} log]
 spit [file join $out run.log] $log
 puts $log
 
+# figures by crossing
 set csv [file join $root build signoff lentacal.sim.[join $benches +] spec values.csv]
 if {![file isfile $csv]} { error "no values.csv from the crossings run: $csv" }
 set figures {
@@ -68,8 +70,8 @@ foreach line [split $log \n] {
 }
 set table "| crossing | [join [lmap f $figures {lindex [split $f .] 1}] { | }] |\n"
 append table "|---|[string repeat ---| [llength $figures]]\n"
-foreach {name process vdd temp res} $crossings {
-    set row "| $name ($process, $vdd V, $temp C, $res) |"
+foreach {name process vdd temp passives} $crossings {
+    set row "| $name ($process, $vdd V, $temp C, $passives) |"
     foreach f $figures {
         set key $name,$f
         if {[dict exists $got $key]} {
@@ -82,6 +84,8 @@ foreach {name process vdd temp res} $crossings {
     }
     append table $row\n
 }
+
+# table into the design notes
 set stamp "Run X1: `make crossings` ([clock format [clock seconds] -format %Y-%m-%d -gmt 1], schematic, exit $rc)."
 set text [slurp $notes]
 set begin "<!-- crossings table: written by tcl/crossings.tcl -->"

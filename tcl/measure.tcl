@@ -1,11 +1,3 @@
-# measure.tcl -- measurement helpers for the lentacal benches.
-#
-# The benches write ngspice decks, run them with ::measure::run_ngspice and
-# read the vectors back from `wrdata` files written with `set wr_vecnames`
-# and `set wr_singlescale`.  Complex numbers are two-element lists {re im}.
-# Every proc raises an error on bad input (missing file or column, a field
-# that is not a finite decimal number, empty data); none returns a default.
-
 package require Tcl 8.6
 
 namespace eval ::measure {
@@ -14,8 +6,7 @@ namespace eval ::measure {
         fourier fourier_amp average settle_time cross_time run_ngspice
     variable k_boltzmann 1.380649e-23
     variable pi [expr {acos(-1.0)}]
-    # Log lines that mean ngspice did not do what the deck asked, even when
-    # it exits with code 0.  Matched case-insensitively.
+    # ngspice can exit 0 after an error, so its log is searched for these
     variable log_errors {
         {\merror\M} {\mfatal\M} {timestep too small} {simulation\(s\) aborted}
         {no such vector} {no such file} {is not available} {unable to open}
@@ -23,8 +14,7 @@ namespace eval ::measure {
     }
 }
 
-# num x ?what? -- x as a finite double; error unless x is a plain decimal
-# number (no hex, no octal reading of leading zeros, no NaN or Inf).
+# plain decimals only, because Tcl would also read hex, octal, Inf and NaN
 proc ::measure::num {x {what value}} {
     set s [string trim $x]
     if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $s]} {
@@ -37,13 +27,8 @@ proc ::measure::num {x {what value}} {
     return $v
 }
 
-# ---------------------------------------------------------------- wrdata
+# wrdata files
 
-# read_wrdata path -- dict with keys
-#   scale         the scale vector's name (frequency, time, ...)
-#   scale_values  list of scale values
-#   <vector>      list of values: numbers for a real vector, {re im} pairs
-#                 for a complex one (its name is repeated in the header)
 proc ::measure::read_wrdata {path} {
     if {![file isfile $path]} { error "wrdata file not found: $path" }
     set f [open $path r]
@@ -58,20 +43,21 @@ proc ::measure::read_wrdata {path} {
         error "wrdata file has no header line (set wr_vecnames): $path"
     }
     set scale [lindex $header 0]
-    # Group the header: a name twice in a row is a complex vector.
+
+    # a name twice in a row is a complex vector
     set names {}
     set kinds {}
     set i 1
     while {$i < [llength $header]} {
-        set n [lindex $header $i]
-        if {$n eq $scale} {
+        set name [lindex $header $i]
+        if {$name eq $scale} {
             error "scale \"$scale\" repeats in the header (set wr_singlescale): $path"
         }
-        if {$n in {scale scale_values} || $n in $names} {
-            error "vector name \"$n\" is reserved or repeats in the header: $path"
+        if {$name in {scale scale_values} || $name in $names} {
+            error "vector name \"$name\" is reserved or repeats in the header: $path"
         }
-        lappend names $n
-        if {[lindex $header $i+1] eq $n} {
+        lappend names $name
+        if {[lindex $header $i+1] eq $name} {
             lappend kinds complex
             incr i 2
         } else {
@@ -80,38 +66,38 @@ proc ::measure::read_wrdata {path} {
         }
     }
     if {[llength $names] == 0} { error "wrdata file has no vectors: $path" }
-    set ncol [llength $header]
+
+    set columns [llength $header]
     set rows [lrange $lines 1 end]
     if {[llength $rows] == 0} { error "wrdata file has a header but no data: $path" }
-    set sv {}
-    foreach n $names { set col($n) {} }
-    set lineno 1
+    set scale_values {}
+    foreach name $names { set column($name) {} }
+    set line_number 1
     foreach row $rows {
-        incr lineno
+        incr line_number
         set fields [regexp -all -inline {\S+} $row]
-        if {[llength $fields] != $ncol} {
-            error "line $lineno of $path has [llength $fields] columns, the header has $ncol"
+        if {[llength $fields] != $columns} {
+            error "line $line_number of $path has [llength $fields] columns, the header has $columns"
         }
-        set vals {}
-        foreach x $fields { lappend vals [num $x "field on line $lineno of $path"] }
-        lappend sv [lindex $vals 0]
+        set values {}
+        foreach x $fields { lappend values [num $x "field on line $line_number of $path"] }
+        lappend scale_values [lindex $values 0]
         set j 1
-        foreach n $names k $kinds {
-            if {$k eq "complex"} {
-                lappend col($n) [lrange $vals $j $j+1]
+        foreach name $names kind $kinds {
+            if {$kind eq "complex"} {
+                lappend column($name) [lrange $values $j $j+1]
                 incr j 2
             } else {
-                lappend col($n) [lindex $vals $j]
+                lappend column($name) [lindex $values $j]
                 incr j
             }
         }
     }
-    set d [dict create scale $scale scale_values $sv]
-    foreach n $names { dict set d $n $col($n) }
-    return $d
+    set data [dict create scale $scale scale_values $scale_values]
+    foreach name $names { dict set data $name $column($name) }
+    return $data
 }
 
-# vec data name -- the value list of one vector, with a clear error if absent.
 proc ::measure::vec {data name} {
     if {![dict exists $data $name] || $name in {scale scale_values}} {
         set have [lsearch -all -inline -not -regexp [dict keys $data] {^scale(_values)?$}]
@@ -120,22 +106,19 @@ proc ::measure::vec {data name} {
     return [dict get $data $name]
 }
 
-# value_at data name x -- value of vector `name` at the scale point equal to
-# x (relative tolerance 1e-9); error if no scale point matches.
 proc ::measure::value_at {data name x} {
     set x [num $x "scale point"]
-    set vals [vec $data $name]
+    set values [vec $data $name]
     set i 0
-    foreach s [dict get $data scale_values] {
-        if {abs($s - $x) <= 1e-9 * max(abs($x), 1e-300)} { return [lindex $vals $i] }
+    foreach point [dict get $data scale_values] {
+        if {abs($point - $x) <= 1e-9 * max(abs($x), 1e-300)} { return [lindex $values $i] }
         incr i
     }
     error "no [dict get $data scale] point at $x for vector \"$name\""
 }
 
-# ---------------------------------------------------------------- complex
+# complex numbers
 
-# cplx z -- z as a checked pair {re im}; a single number is taken as real.
 proc ::measure::cplx {z} {
     switch [llength $z] {
         1 { return [list [num $z "real part"] 0.0] }
@@ -163,7 +146,6 @@ proc ::measure::cabs {a} {
     expr {hypot($re, $im)}
 }
 
-# carg_deg a -- argument in degrees, in (-180, 180].
 proc ::measure::carg_deg {a} {
     lassign [cplx $a] re im
     if {$re == 0.0 && $im == 0.0} { error "argument of zero is undefined" }
@@ -171,11 +153,10 @@ proc ::measure::carg_deg {a} {
     expr {atan2($im, $re) * 180.0 / $pi}
 }
 
-# ---------------------------------------------------------------- ports
+# ports
 
-# zin v i -- port impedance {re im} = v / i, where i is the current flowing
-# INTO the port.  An ngspice source's i(vx) flows from its + node through
-# the source, so for a port driven from vx's + node pass the negated i(vx).
+# i must flow into the port. ngspice's i(vx) flows into the source at its
+# + node, so a port fed from that node takes -i(vx).
 proc ::measure::zin {v i} {
     if {[cabs $i] == 0.0} { error "port current is zero; impedance undefined" }
     cdiv $v $i
@@ -183,7 +164,6 @@ proc ::measure::zin {v i} {
 
 proc ::measure::rezin {v i} { lindex [zin $v $i] 0 }
 
-# s11_db z ?z0? -- 20 log10 |(z - z0)/(z + z0)| in dB; z is {re im} or real.
 proc ::measure::s11_db {z {z0 50.0}} {
     lassign [cplx $z] zr zi
     set z0 [num $z0 "reference impedance"]
@@ -193,22 +173,19 @@ proc ::measure::s11_db {z {z0 50.0}} {
     expr {20.0 * log10($g)}
 }
 
-# worst_max values / worst_min values -- the largest / smallest of the list.
 proc ::measure::worst_max {values} { Worst $values max }
 proc ::measure::worst_min {values} { Worst $values min }
-proc ::measure::Worst {values fn} {
+proc ::measure::Worst {values function} {
     if {[llength $values] == 0} { error "no values to take the worst of" }
-    set w [num [lindex $values 0]]
-    foreach x [lrange $values 1 end] { set w [::tcl::mathfunc::$fn $w [num $x]] }
-    return $w
+    set worst [num [lindex $values 0]]
+    foreach x [lrange $values 1 end] { set worst [::tcl::mathfunc::$function $worst [num $x]] }
+    return $worst
 }
 
-# ---------------------------------------------------------------- noise
+# noise figure
 
-# nf_db inoise rs ?t0? -- noise figure in dB from ngspice's inoise_spectrum
-# (V/sqrt(Hz), referred to the input source in series with the source
-# resistor rs, whose own noise the deck holds at t0 by dtemp):
-#   F = inoise^2 / (4 k t0 rs),  NF = 10 log10 F.
+# inoise is referred to the source, whose resistor rs the deck holds at t0
+# with dtemp
 proc ::measure::nf_db {inoise rs {t0 290.0}} {
     variable k_boltzmann
     set vn [num $inoise "input-referred noise"]
@@ -220,29 +197,25 @@ proc ::measure::nf_db {inoise rs {t0 290.0}} {
     expr {10.0 * log10($vn*$vn / (4.0 * $k_boltzmann * $t0 * $rs))}
 }
 
-# nf_file path rs ?t0? -- list of NF in dB, one per frequency point, from a
-# wrdata file holding inoise_spectrum (written after `setplot noise1`).
 proc ::measure::nf_file {path rs {t0 290.0}} {
-    set d [read_wrdata $path]
+    set data [read_wrdata $path]
     set nf {}
-    foreach vn [vec $d inoise_spectrum] {
+    foreach vn [vec $data inoise_spectrum] {
         if {[llength $vn] != 1} { error "inoise_spectrum in $path is complex, expected real" }
         lappend nf [nf_db $vn $rs $t0]
     }
     return $nf
 }
 
-# ---------------------------------------------------------------- balance
+# balance
 
-# wrap_deg x -- x in degrees wrapped to (-180, 180].
 proc ::measure::wrap_deg {x} {
     set x [expr {fmod($x + 180.0, 360.0)}]
     if {$x <= 0.0} { set x [expr {$x + 360.0}] }
     expr {$x - 180.0}
 }
 
-# balance vp vn -- dict amp_db (20 log10 |vp/vn|) and phase_deg
-# (arg vp - arg vn - 180, wrapped to (-180, 180]); both 0 for vp = -vn.
+# both zero for vp = -vn
 proc ::measure::balance {vp vn} {
     if {[cabs $vn] == 0.0 || [cabs $vp] == 0.0} { error "balance of a zero output" }
     set r [cdiv $vp $vn]
@@ -250,10 +223,8 @@ proc ::measure::balance {vp vn} {
         phase_deg [wrap_deg [expr {[carg_deg $r] - 180.0}]]
 }
 
-# ---------------------------------------------------------------- transient
+# transient
 
-# CheckWave times values -- checked numeric lists of equal length, time
-# non-decreasing; returns {times values}.
 proc ::measure::CheckWave {times values} {
     if {[llength $times] != [llength $values]} {
         error "times and values differ in length: [llength $times] and [llength $values]"
@@ -269,13 +240,9 @@ proc ::measure::CheckWave {times values} {
     list $t $v
 }
 
-# fourier times values freq t0 t1 -- dict amp (peak) and phase_deg of the
-# freq component of the waveform over [t0, t1], v = amp cos(2 pi f t + phase).
-# Trapezoidal rule on the actual sample times, the window ends interpolated
-# linearly.  The window must hold an integer number (>= 2) of periods and
-# >= 8 samples per period.  On a uniform grid this is the DFT bin, exact for
-# a periodic waveform sampled above twice its highest harmonic; on a
-# non-uniform grid the error falls as the step squared.
+# v = amp cos(2 pi f t + phase) over whole periods. The trapezoidal rule runs
+# on the simulator's own time points, so a non-uniform step needs no
+# resampling and its error falls as the step squared.
 proc ::measure::fourier {times values freq t0 t1} {
     variable pi
     lassign [CheckWave $times $values] t v
@@ -287,38 +254,38 @@ proc ::measure::fourier {times values freq t0 t1} {
     if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
         error "window $t0 to $t1 is outside the data [lindex $t 0] to [lindex $t end]"
     }
-    set np [expr {($t1 - $t0) * $freq}]
-    if {$np < 2.0 - 1e-6} { error "window holds [format %.3g $np] periods, fewer than 2" }
-    if {abs($np - round($np)) > 1e-3} {
-        error "window holds [format %.4f $np] periods, not an integer number"
+    set periods [expr {($t1 - $t0) * $freq}]
+    if {$periods < 2.0 - 1e-6} { error "window holds [format %.3g $periods] periods, fewer than 2" }
+    if {abs($periods - round($periods)) > 1e-3} {
+        error "window holds [format %.4f $periods] periods, not an integer number"
     }
-    # The samples strictly inside the window, with the ends interpolated.
+
+    # window ends interpolated
     set ts [list $t0]; set vs [list [Interp $t $v $t0]]
     foreach a $t b $v {
         if {$a > $t0 && $a < $t1} { lappend ts $a; lappend vs $b }
     }
     lappend ts $t1; lappend vs [Interp $t $v $t1]
-    if {[llength $ts] - 1 < 8 * round($np)} {
-        error "window has [expr {[llength $ts] - 1}] steps over [expr {round($np)}] periods, fewer than 8 a period"
+    if {[llength $ts] - 1 < 8 * round($periods)} {
+        error "window has [expr {[llength $ts] - 1}] steps over [expr {round($periods)}] periods, fewer than 8 a period"
     }
+
     set w [expr {2.0 * $pi * $freq}]
     set re 0.0; set im 0.0
-    set pa [lindex $ts 0]; set pb [lindex $vs 0]
+    set previous_time [lindex $ts 0]; set previous_value [lindex $vs 0]
     foreach a [lrange $ts 1 end] b [lrange $vs 1 end] {
-        set h [expr {0.5 * ($a - $pa)}]
-        set re [expr {$re + $h * ($pb*cos($w*$pa) + $b*cos($w*$a))}]
-        set im [expr {$im - $h * ($pb*sin($w*$pa) + $b*sin($w*$a))}]
-        set pa $a; set pb $b
+        set h [expr {0.5 * ($a - $previous_time)}]
+        set re [expr {$re + $h * ($previous_value*cos($w*$previous_time) + $b*cos($w*$a))}]
+        set im [expr {$im - $h * ($previous_value*sin($w*$previous_time) + $b*sin($w*$a))}]
+        set previous_time $a; set previous_value $b
     }
-    set s [expr {2.0 / ($t1 - $t0)}]
-    set re [expr {$re * $s}]; set im [expr {$im * $s}]
+    set norm [expr {2.0 / ($t1 - $t0)}]
+    set re [expr {$re * $norm}]; set im [expr {$im * $norm}]
     set amp [expr {hypot($re, $im)}]
-    set ph [expr {$amp > 0 ? atan2($im, $re) * 180.0 / $pi : 0.0}]
-    dict create amp $amp phase_deg $ph
+    set phase [expr {$amp > 0 ? atan2($im, $re) * 180.0 / $pi : 0.0}]
+    dict create amp $amp phase_deg $phase
 }
 
-# average times values t0 t1 -- the time average of the waveform over
-# [t0, t1], trapezoidal rule on the actual samples, ends interpolated.
 proc ::measure::average {times values t0 t1} {
     lassign [CheckWave $times $values] t v
     set t0 [num $t0 "window start"]
@@ -339,12 +306,10 @@ proc ::measure::average {times values t0 t1} {
     expr {$sum / ($t1 - $t0)}
 }
 
-# fourier_amp times values freq t0 t1 -- the peak amplitude from fourier.
 proc ::measure::fourier_amp {times values freq t0 t1} {
     dict get [fourier $times $values $freq $t0 $t1] amp
 }
 
-# Interp t v x -- linear interpolation of the checked lists at x (in range).
 proc ::measure::Interp {t v x} {
     set n [llength $t]
     for {set i 1} {$i < $n} {incr i} {
@@ -359,11 +324,7 @@ proc ::measure::Interp {t v x} {
     return [lindex $v end]
 }
 
-# settle_time times values final t_start ?tol? -- time from t_start until
-# the waveform stays within tol*|final| of final to the end of the data
-# (entry into the band interpolated linearly).  0 if it is inside the band
-# at every sample from t_start on; the whole window (t_end - t_start) if the
-# last sample is outside the band.
+# a waveform that ends outside the band reads the whole window
 proc ::measure::settle_time {times values final t_start {tol 0.02}} {
     lassign [CheckWave $times $values] t v
     set final [num $final "final value"]
@@ -383,7 +344,7 @@ proc ::measure::settle_time {times values final t_start {tol 0.02}} {
         incr i
     }
     if {$last < 0} { return 0.0 }
-    # Entry into the band between sample last (outside) and last+1 (inside).
+    # entry into the band
     set ta [lindex $t $last]; set va [lindex $v $last]
     set tb [lindex $t $last+1]; set vb [lindex $v $last+1]
     set edge [expr {$va > $final ? $final + $band : $final - $band}]
@@ -391,28 +352,22 @@ proc ::measure::settle_time {times values final t_start {tol 0.02}} {
     expr {$tc - $t_start}
 }
 
-# cross_time times values level -- first time the waveform crosses level
-# rising (from below level to at or above it), interpolated linearly.
+# first rising crossing
 proc ::measure::cross_time {times values level} {
     lassign [CheckWave $times $values] t v
     set level [num $level level]
-    set pa [lindex $t 0]; set pb [lindex $v 0]
+    set previous_time [lindex $t 0]; set previous_value [lindex $v 0]
     foreach a [lrange $t 1 end] b [lrange $v 1 end] {
-        if {$pb < $level && $b >= $level} {
-            return [expr {$pa + ($a - $pa) * ($level - $pb) / ($b - $pb)}]
+        if {$previous_value < $level && $b >= $level} {
+            return [expr {$previous_time + ($a - $previous_time) * ($level - $previous_value) / ($b - $previous_value)}]
         }
-        set pa $a; set pb $b
+        set previous_time $a; set previous_value $b
     }
     error "waveform never crosses $level rising"
 }
 
-# ---------------------------------------------------------------- ngspice
+# ngspice
 
-# run_ngspice deck ?log? -- run `ngspice -b deck` in the deck's folder, all
-# output to log (default: the deck's name with .log, beside the deck; a
-# relative log is taken from the caller's folder).  Nothing reaches stdout.
-# Error if ngspice exits non-zero or the log holds an error line.  Returns
-# the log path.
 proc ::measure::run_ngspice {deck {log ""}} {
     variable log_errors
     if {![file isfile $deck]} { error "deck not found: $deck" }
@@ -422,8 +377,8 @@ proc ::measure::run_ngspice {deck {log ""}} {
     set here [pwd]
     cd [file dirname $deck]
     try {
-        # stdbuf -oL: whole stdout lines, so a message on stderr never lands inside a
-        # printed figure.
+        # stdbuf -oL keeps stdout in whole lines, so a message on stderr
+        # never lands inside a printed figure
         set rc [catch {exec stdbuf -oL ngspice -b [file tail $deck] < /dev/null >& $log} msg opts]
     } finally {
         cd $here
@@ -438,8 +393,8 @@ proc ::measure::run_ngspice {deck {log ""}} {
     try { set lines [split [read $f] \n] } finally { close $f }
     set bad {}
     foreach line $lines {
-        foreach re $log_errors {
-            if {[regexp -nocase -- $re $line]} { lappend bad [string trim $line]; break }
+        foreach pattern $log_errors {
+            if {[regexp -nocase -- $pattern $line]} { lappend bad [string trim $line]; break }
         }
     }
     if {$code != 0 || [llength $bad]} {

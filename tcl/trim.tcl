@@ -5,54 +5,54 @@ namespace eval ::trim {
     variable nbits 5
 }
 
-# The code sets I_T = I_unit (12 + code), and Re(Zin) falls as it rises.
-# Successive approximation from the msb, then the nearer of c and c + 1.
+# Re(Zin) falls as the code rises, because I_T = I_unit (12 + code)
 proc ::trim::search {evaluate args} {
     variable nbits
-    set opt [dict create -target 50.0 -lo 45.0 -hi 55.0]
+    set options [dict create -target 50.0 -lo 45.0 -hi 55.0]
     if {[llength $args] % 2} { error "options must come in pairs: $args" }
-    foreach {k v} $args {
-        if {![dict exists $opt $k]} { error "unknown option \"$k\" (use -target, -lo, -hi)" }
-        dict set opt $k [Num $v "option $k"]
+    foreach {name value} $args {
+        if {![dict exists $options $name]} { error "unknown option \"$name\" (use -target, -lo, -hi)" }
+        dict set options $name [Num $value "option $name"]
     }
-    dict with opt {}
+    dict with options {}
     if {${-lo} >= ${-hi}} { error "-lo ${-lo} is not below -hi ${-hi}" }
 
+    # successive approximation from the msb
     set seen [dict create]
     set code 0
-    for {set b [expr {$nbits - 1}]} {$b >= 0} {incr b -1} {
-        set trial [expr {$code | (1 << $b)}]
-        # Still above the target: more current is needed, keep the bit.
+    for {set bit [expr {$nbits - 1}]} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
         if {[Eval $evaluate $trial seen] > ${-target}} { set code $trial }
     }
+
+    # nearer of code and code + 1, a tie going to the lower current
     set best $code
-    set rbest [Eval $evaluate $code seen]
+    set best_ohm [Eval $evaluate $code seen]
     if {$code < (1 << $nbits) - 1} {
-        set rnext [Eval $evaluate [expr {$code + 1}] seen]
-        # Nearer of c and c+1; a tie goes to c (the lower current).
-        if {abs($rnext - ${-target}) < abs($rbest - ${-target})} {
+        set next_ohm [Eval $evaluate [expr {$code + 1}] seen]
+        if {abs($next_ohm - ${-target}) < abs($best_ohm - ${-target})} {
             set best [expr {$code + 1}]
-            set rbest $rnext
+            set best_ohm $next_ohm
         }
     }
 
-    # Re(Zin) must fall strictly with the code over every evaluated code.
+    # strictly falling over the codes tried
     set evaluated {}
     dict for {c r} $seen { lappend evaluated [list $c $r] }
-    set prev {}
+    set previous {}
     foreach pair [lsort -integer -index 0 $evaluated] {
-        if {$prev ne "" && [lindex $pair 1] >= [lindex $prev 1]} {
-            error "Re(Zin) does not fall with the code: code [lindex $prev 0] gives\
-                [format %g [lindex $prev 1]] ohm, code [lindex $pair 0] gives\
+        if {$previous ne "" && [lindex $pair 1] >= [lindex $previous 1]} {
+            error "Re(Zin) does not fall with the code: code [lindex $previous 0] gives\
+                [format %g [lindex $previous 1]] ohm, code [lindex $pair 0] gives\
                 [format %g [lindex $pair 1]] ohm"
         }
-        set prev $pair
+        set previous $pair
     }
-    if {$rbest < ${-lo} || $rbest > ${-hi}} {
+    if {$best_ohm < ${-lo} || $best_ohm > ${-hi}} {
         error "no code lands in [format %g ${-lo}] to [format %g ${-hi}] ohm:\
-            best code $best gives [format %g $rbest] ohm"
+            best code $best gives [format %g $best_ohm] ohm"
     }
-    dict create code $best rezin_ohm $rbest evaluated $evaluated
+    dict create code $best rezin_ohm $best_ohm evaluated $evaluated
 }
 
 proc ::trim::Eval {evaluate code seenVar} {

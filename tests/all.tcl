@@ -1,10 +1,3 @@
-# all.tcl -- run every tests/*.test, each in its own tclsh, and sum the
-# results.  Prints each file's output, then one line
-#   all.tcl: N passed, M failed[, K skipped]
-# and exits non-zero if any test failed or a file did not report its totals.
-#
-#   tclsh tests/all.tcl
-
 set dir [file dirname [file normalize [info script]]]
 set passed 0; set failed 0; set skipped 0
 foreach file [lsort [glob -directory $dir *.test]] {

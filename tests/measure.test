@@ -1,15 +1,3 @@
-# measure.test -- tests of tcl/measure.tcl.
-#
-# Covers: reading wrdata files (real, complex, and every kind of bad file in
-# tests/cases), the complex and port helpers against hand-worked answers,
-# worst-of picking in both orders, NF from real ngspice noise runs of a
-# matched pad at three temperatures, output balance, Fourier amplitude on a
-# non-uniform grid, settling and crossing times, and run_ngspice on good and
-# bad decks.  The tests that run ngspice 45 copy or write their decks into a
-# folder under the system temp folder; nothing is written into the repository.
-# Not covered: noise of devices other than linear resistors, and any circuit
-# of the IP itself (the benches measure those).
-
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -21,11 +9,10 @@ set tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
     lentacal-measure-test-[pid]]
 file mkdir $tmpdir
 
-# near a b tol -- 1 if |a - b| <= tol.
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 proc case {name} { file join $::cases $name }
 
-# ------------------------------------------------------------ read_wrdata
+# read_wrdata
 
 test wrdata-complex {complex .ac vectors: repeated names become {re im} pairs} -body {
     set d [::measure::read_wrdata [case ac_complex.txt]]
@@ -87,7 +74,7 @@ test value-at {value at one scale point; an absent point fails} -body {
         [catch {::measure::value_at $d v(in) 2.45e9} msg] $msg
 } -result {{0.5 -0.25} 1 {no frequency point at 2450000000.0 for vector "v(in)"}}
 
-# ------------------------------------------------------------ complex, ports
+# complex numbers and ports
 
 test complex-ops {cmul, cdiv, cabs, carg_deg on hand-worked values} -body {
     list [::measure::cmul {1 2} {3 -1}] [::measure::cdiv {5 5} {1 2}] \
@@ -102,7 +89,7 @@ test zin-known {Zin from the complex .ac file: 75, 50 - j25, 33.3 ohm} -body {
     set d [::measure::read_wrdata [case ac_complex.txt]]
     set z {}
     foreach v [dict get $d v(in)] i [dict get $d i(v1)] {
-        # i(v1) flows into the source's + node; the port current is its negative.
+        # the port current is -i(v1)
         set zz [::measure::zin $v [::measure::cmul $i -1]]
         lappend z [format "%.4f %.4f" {*}$zz]
     }
@@ -146,14 +133,14 @@ test worst-bad {an empty or garbled list fails} -body {
     list [catch {::measure::worst_max {}} m1] $m1 [catch {::measure::worst_min {1 two}} m2] $m2
 } -result {1 {no values to take the worst of} 1 {value is not a finite number: "two"}}
 
-# ------------------------------------------------------------ noise figure
+# noise figure
 
 test nf-known {NF of a source with exactly 2x its own noise power is 3.01 dB} -body {
     set vn [expr {sqrt(2 * 4 * 1.380649e-23 * 290.0 * 50.0)}]
     list [format %.4f [::measure::nf_db $vn 50]] [format %.4f [::measure::nf_db $vn 100]]
 } -result {3.0103 0.0000}
 
-# Write and run the pad deck at tc (C); return NF in dB at 2.44 GHz.
+# pad deck at tc celsius, nf at 2.44 GHz
 proc pad_nf {tc} {
     set dir [file join $::tmpdir pad[string map {- m . p} $tc]]
     file mkdir $dir
@@ -176,7 +163,7 @@ quit
     ::measure::run_ngspice [file join $dir pad.cir]
     ::measure::nf_file [file join $dir nf.txt] 50
 }
-# F = 1 + (L - 1) T/T0 for a matched pad of loss L = 4 at T kelvin.
+# F = 1 + (L - 1) T/T0 for a matched pad of loss L = 4 at T kelvin
 proc pad_expect {tc} { expr {10 * log10(1 + 3 * ($tc + 273.15) / 290.0)} }
 
 foreach tc {16.85 -20 85} {
@@ -206,7 +193,7 @@ test nf-bad-args {zero noise or a garbled rs fails} -body {
     list [catch {::measure::nf_db 0 50}] [catch {::measure::nf_db 1e-9 5O}]
 } -result {1 1}
 
-# ------------------------------------------------------------ balance
+# balance
 
 proc polar {mag deg} {
     set r [expr {$deg * acos(-1) / 180.0}]
@@ -239,10 +226,10 @@ test balance-bad {a zero or garbled output fails} -body {
     list [catch {::measure::balance {1 0} {0 0}}] [catch {::measure::balance {1 q} {1 0}}]
 } -result {1 1}
 
-# ------------------------------------------------------------ fourier_amp
+# fourier_amp
 
-# 0.1 V DC + 0.3 V at 2.44 GHz (phase 23 deg) + 0.05 V third harmonic, on a
-# grid whose step swings between 0.5 and 1.5 times 1/(50 f).
+# 0.1 V dc, 0.3 V at 2.44 GHz and 23 deg, 0.05 V third harmonic
+# the step swings between 0.5 and 1.5 times 1/(50 f)
 set f0 2.44e9
 set wave_t {}; set wave_v {}
 set t 0.0
@@ -282,9 +269,9 @@ test fourier-garbled {garbled or mismatched input fails} -body {
         [catch {::measure::fourier_amp {0 1 2} {0 nan 1} 1 0 2}]
 } -result {1 1}
 
-# ------------------------------------------------------------ average
+# average
 
-# A supply current of 4 mA with a 1 mA step at 2 ns, on a non-uniform grid.
+# 4 mA with a 1 mA step at 2 ns, non-uniform grid
 set avg_t {0 0.3e-9 1e-9 1.7e-9 2e-9 2.0001e-9 2.6e-9 3e-9}
 set avg_v {4e-3 4e-3 4e-3 4e-3 4e-3 5e-3 5e-3 5e-3}
 
@@ -302,10 +289,9 @@ test average-bad {a window outside the data, a reversed window or garbled input 
         [catch {::measure::average {} {} 0 1}]
 } -result {1 1 1 1}
 
-# ------------------------------------------------------------ settling
+# settling
 
-# 1 - exp(-(t - 1 ns)/100 ps) after a step at 1 ns, 1 ps samples to 3 ns:
-# within 2 % after 100 ps * ln(50) = 391.2 ps.
+# 1 - exp(-(t - 1 ns)/100 ps) after a step at 1 ns, 1 ps samples to 3 ns
 set step_t {}; set step_v {}
 for {set k 0} {$k <= 3000} {incr k} {
     set t [expr {$k * 1e-12}]
@@ -347,7 +333,7 @@ test cross-never {a waveform that never reaches the level fails} -body {
     ::measure::cross_time {0 1 2} {0 0.5 0.9} 1.08
 } -returnCodes error -result {waveform never crosses 1.08 rising}
 
-# ------------------------------------------------------------ run_ngspice
+# run_ngspice
 
 proc run_case {name} {
     file copy -force [case $name] $::tmpdir

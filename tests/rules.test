@@ -19,12 +19,7 @@ set test_layers {
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
-# gds writer for the .lay cases
-#
-# dbu UM; cell NAME; rect LAYER x1 y1 x2 y2; poly LAYER x y ...;
-# path LAYER WIDTH TYPE x y ...; sref CELL x y ?options?;
-# aref CELL COLS ROWS x y PITCHX PITCHY ?options?, where options are
-# rotate DEGREES, mirror and mag FACTOR; lengths in um
+# gds writer for the .lay cases, lengths in um
 
 proc record {type datatype {payload ""}} {
     binary format SccA* [expr {4 + [string length $payload]}] $type $datatype $payload

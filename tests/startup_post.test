@@ -1,14 +1,3 @@
-# startup_post.test -- tests of benches/startup_post.tcl, the settling figure of
-# the startup bench.
-#
-# Each test writes a run folder (run.log with the deck's iop_ma line, and
-# startup_tran.txt as the deck's wrdata writes it) into a folder under the
-# system temp folder, runs the post script on it in a child tclsh with
-# SIGNOFF_DIR set, and reads what it prints. Covers: a known exponential
-# settling, a current whose end misses the band (the whole window), a dead
-# operating point, and missing or garbled inputs. Not covered: the deck itself
-# (the startup bench runs it at every corner).
-
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -20,9 +9,8 @@ file mkdir $tmpdir
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
-# A run folder: the supply ramps 0 to 1.2 V over 1 us (90% at 0.9 us); the
-# current is 0 until 0.5 us, then final (1 - exp(-(t - 0.5 us)/0.2 us)) + offset
-# to 3 us, sampled every 5 ns. iop_ma is what the log says.
+# run folder with a supply ramp to 1.2 V over 1 us and a current of
+# final (1 - exp(-(t - 0.5 us)/0.2 us)) + offset from 0.5 us, 5 ns samples to 3 us
 proc make_run {name iop_ma final offset {log_line ""}} {
     set dir [file join $::tmpdir $name]
     file mkdir $dir
@@ -42,7 +30,7 @@ proc make_run {name iop_ma final offset {log_line ""}} {
     return $dir
 }
 
-# Run the post script on a folder: {exit-status output}.
+# post script in a child tclsh
 proc post_on {dir} {
     set ::env(SIGNOFF_DIR) $dir
     set rc [catch {exec [info nameofexecutable] $::post 2>@1} out]

@@ -1,24 +1,15 @@
-# trim.test -- tests of tcl/trim.tcl with synthetic Re(Zin)(code) curves.
-#
-# Covers: the SAR result and the evaluation count on a falling line, the
-# nearer-of-c-and-c+1 rule in both orders, the code-0 and code-31 ends,
-# curves that rise, jump over the band, miss it, or bump in the middle, a
-# non-numeric evaluation, and bad options.  The curves are plain Tcl procs;
-# no simulation is run here, so this does not check the real circuit's
-# Re(Zin) against the code (the benches do that).
-
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] tcl trim.tcl]
 
-# Each curve logs the codes it was asked for in ::calls.
+# synthetic Re(Zin) curves, logging each code asked for
 set calls {}
 proc line {a slope code} { lappend ::calls $code; expr {$a - $slope * $code} }
 proc bump {code} {
     lappend ::calls $code
-    # 70 - 0.8 code, except code 26 reads 51 ohm, above code 24's 50.8.
+    # code 26 reads 51 ohm, above code 24's 50.8
     expr {$code == 26 ? 51.0 : 70.0 - 0.8 * $code}
 }
 proc garbage {code} { lappend ::calls $code; expr {$code == 24 ? "n/a" : 70.0 - 0.8 * $code} }

@@ -1,4 +1,4 @@
-* Good deck: a 1 V source into a 1k/1k divider; v(b) = 0.5 V.
+* 1 V into a 1k/1k divider, v(b) = 0.5 V
 v1 a 0 dc 1
 r1 a b 1k
 r2 b 0 1k

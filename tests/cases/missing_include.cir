@@ -1,4 +1,4 @@
-* Deck that includes a file that does not exist.
+* include of a missing file
 .include no_such_models.lib
 v1 a 0 dc 1
 r1 a 0 1k

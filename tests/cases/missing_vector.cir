@@ -1,4 +1,4 @@
-* Deck that runs but asks for a vector that does not exist; ngspice exits 0.
+* wrdata of a missing vector, after which ngspice still exits 0
 v1 a 0 dc 1
 r1 a 0 1k
 .control

@@ -1,4 +1,4 @@
-* Deck with a syntax error: a resistor with no value and one with a bad one.
+* resistors with a bad value and with none
 v1 a 0 dc 1
 r1 a 0 foo
 r2 a b

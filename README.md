@@ -46,57 +46,68 @@ the logic fault) do not apply.
 
 ## Results
 
-Run S2 is `signoff run signoff/lentacal.toml` on the tree of the commit that adds this
-table (2026-12-24). "Extracted" is the drawn lentacal_core extracted by Magic
-(capacitance only) with the bias generator on its schematic; "schematic" is every block
-from its schematic, with the estimated wire loads of spice/lentacal_core_est.spice (the
-rf_schematic bench). Corners: tt; slow_cold (ss, 1.08 V, -20 C); slow_hot (ss, 1.08 V,
-85 C); fast_hot (ff, 1.32 V, 85 C), passives at their matching extremes.
+Run S3 is `signoff run signoff/lentacal.toml` on the tree of the commit that adds the model
+(2026-12-24). "Extracted" is the drawn lentacal_core extracted by Magic (capacitance only)
+with the bias generator on its schematic; "schematic" is every block from its schematic,
+with the estimated wire loads of spice/lentacal_core_est.spice (the rf_schematic bench);
+"model" is the SystemVerilog model fitted at the corner from block runs of the extracted
+core (the model bench). Corners: tt; slow_cold (ss, 1.08 V, -20 C); slow_hot (ss, 1.08 V,
+85 C); fast_hot (ff, 1.32 V, 85 C), passives at their matching extremes. The schematic
+columns are from run S2, whose circuit S3 kept.
 
-| row (lentacal specification) | limit | extracted, tt | extracted, worst | schematic, tt | schematic, worst | state |
-|---|---|---|---|---|---|---|
-| NF at 2.44 GHz, after trim (section 4) | <= 5.5 dB | 4.85 dB | 5.44 dB, fast_hot | 4.83 dB | 5.44 dB, slow_hot | met |
-| S11, 2.40 to 2.48 GHz (section 4) | <= -8 dB | -15.4 dB | -13.3 dB, slow_hot | -15.9 dB | -12.9 dB, slow_hot | met |
-| gain, die pad to mixer (section 4) | >= 10 dB | 9.69 dB | 8.79 dB, slow_hot | 9.87 dB | 8.86 dB, slow_hot | **missed**, signoff/pending |
-| balance at every corner, nominal (section 4) | within 1 dB, 10 deg | -0.17 dB, -4.5 deg | -0.90 dB fast_hot, -5.1 deg slow_cold | -0.21 dB | -1.12 dB, fast_hot | met extracted |
-| balance, 30 mismatch samples at tt (section 4) | within 1 dB, 10 deg | -0.81 to +0.35 dB, -5.3 to -3.9 deg | | | | met |
-| trim: Re(Zin) at the found code (section 4) | 45 to 55 ohm | 45.8 ohm | 45.8 to 46.4 ohm | 46.3 ohm | 45.5 to 46.3 ohm | met |
-| supply current at typical (section 4) | <= 8 mA | 3.27 mA | | | | met |
-| the 2.44 GHz tone, transient (section 8) | >= 10 dB | 9.68 dB | 8.78 dB, slow_hot | | | **missed**, signoff/pending |
-| start-up, 100 ns and 10 us ramps, codes 0 and 31 (section 8) | <= 5 us | 1.09 us | 2.46 us, slow_cold | | | met |
-| model gain against transistors (section 4) | within 0.5 dB | | | | | not built yet |
-| NF at typical (stretch, section 5) | <= 4.0 dB | 4.85 dB | | | | missed |
-| start-up with IREF 2 us late (project's own) | <= 5 us | | 4.50 us, slow_cold | | | met |
-| trim code stepped 0 to 31 and back while running, current after 4 us against the new code's operating point (project's own) | 0.98 to 1.02 | 1.000 | 0.999, slow_cold | | | met |
-| I_core change, IREF 5 to 20 uA (project's own) | <= 1 % | | 0.0064 %, fast_hot | | | met |
-| DC drawn by each output from a 0.6 V mixer (project's own) | <= 100 uA | | 66 uA | | | met |
+| row (lentacal specification) | limit | extracted, tt | extracted, worst | schematic, tt | schematic, worst | model, tt | model, worst | state |
+|---|---|---|---|---|---|---|---|---|
+| NF at 2.44 GHz, after trim (section 4) | <= 5.5 dB | 4.85 dB | 5.44 dB, fast_hot | 4.83 dB | 5.44 dB, slow_hot | 4.85 dB | 5.44 dB, fast_hot | met |
+| S11, 2.40 to 2.48 GHz (section 4) | <= -8 dB | -15.4 dB | -13.3 dB, slow_hot | -15.9 dB | -12.9 dB, slow_hot | | | met |
+| gain, die pad to mixer (section 4) | >= 10 dB | 9.69 dB | 8.79 dB, slow_hot | 9.87 dB | 8.86 dB, slow_hot | 9.87 dB | 8.92 dB, slow_hot | **missed**, signoff/pending |
+| balance at every corner, nominal (section 4) | within 1 dB, 10 deg | -0.17 dB, -4.5 deg | -0.90 dB fast_hot, -5.1 deg slow_cold | -0.21 dB | -1.12 dB, fast_hot | | | met extracted |
+| balance, 30 mismatch samples at tt (section 4) | within 1 dB, 10 deg | -0.81 to +0.35 dB, -5.3 to -3.9 deg | | | | | | met |
+| trim: Re(Zin) at the found code (section 4) | 45 to 55 ohm | 45.8 ohm | 45.8 to 46.4 ohm | 46.3 ohm | 45.5 to 46.3 ohm | | | met |
+| supply current at typical (section 4) | <= 8 mA | 3.27 mA | | | | | | met |
+| model gain less the transistors' (section 4) | within 0.5 dB | | | | | +0.18 dB | | met |
+| input IP3 (stretch, section 5) | >= -10 dBm | | | | | 0.65 dBm | -1.65 dBm, slow_cold | met |
+| NF at typical (stretch, section 5) | <= 4.0 dB | 4.85 dB | | | | | | missed |
+| the 2.44 GHz tone, transient (section 8) | >= 10 dB | 9.68 dB | 8.78 dB, slow_hot | | | | | **missed**, signoff/pending |
+| start-up, 100 ns and 10 us ramps, codes 0 and 31 (section 8) | <= 5 us | 1.09 us | 2.46 us, slow_cold | | | | | met |
+| start-up with IREF 2 us late (project's own) | <= 5 us | | 4.50 us, slow_cold | | | | | met |
+| trim code stepped 0 to 31 and back while running, current after 4 us against the new code's operating point (project's own) | 0.98 to 1.02 | 1.000 | 0.999, slow_cold | | | | | met |
+| I_core change, IREF 5 to 20 uA (project's own) | <= 1 % | | 0.0064 %, fast_hot | | | | | met |
+| DC drawn by each output from a 0.6 V mixer (project's own) | <= 100 uA | | 66 uA | | | | | met |
 
-Trimmed codes on the extracted core: 14 at tt, 25 at slow_cold, 13 at slow_hot, 5 at
-fast_hot. `signoff run signoff/lentacal_core.toml` (run L1) passes DRC, LVS and the core's
-own row (capacitance at RFIN 687 fF at tt, at most 690 fF); the core is 531 x 196 um.
-doc/design-notes.md holds the stack at each corner, the capacitance budget, the crossings,
-the noise split and each design failure; doc/design_review.rst holds the review findings
-and what guards each. What is not met or not built is listed, with its reason, in
-signoff/pending.
+The start-up, IREF, trim-step and output DC rows run on the schematic (their benches hold no
+RF path); they sit in the extracted columns above only because S3 ran them beside the
+extracted core. Trimmed codes on the extracted core: 14 at tt, 25 at slow_cold, 13 at
+slow_hot, 5 at fast_hot. The model's P1dB is -9.0 dBm at tt and -11.3 dBm at slow_cold
+(run M1, `make linearity`). `signoff run signoff/lentacal_core.toml` (run L1) passes DRC,
+LVS and the core's own row (capacitance at RFIN 687 fF at tt, at most 690 fF); the core is
+531 x 196 um. doc/datasheet.md is the reference for users of the IP; doc/design-notes.md
+holds the stack at each corner, the capacitance budget, the crossings, the noise split, the
+model fit and each design failure; doc/design_review.rst holds the review findings and what
+guards each. What is not met is listed, with its reason, in signoff/pending.
+
+RELEASE_VERDICTS
 
 ![layout of lentacal_core](doc/plots/lentacal_core_layout.png)
 
 ## Using it
 
     make sim         # rf, tone and startup at typical, table printed
-    make test        # the Tcl tests, the layout rules check, then signoff run on each configuration
+    make test        # the Tcl tests, the model bench in Icarus, the layout rules check, then signoff run on each configuration
     make layout      # build/layout/lentacal_core.gds from layout/lentacal_core.tcl (Magic)
     make rules       # layout/rules.tcl on the drawn core: LU.b and the wide-metal spacing
     make bias        # the bias generator alone at typical
     make crossings   # rf_schematic, startup, outdc and bias at seven crossings; table into doc/design-notes.md
     make plots       # doc/plots/lentacal_core_layout.png
+    make model       # the model's self-checking Icarus bench and its bad-file cases
+    make linearity   # the model bench at the four corners, then the model from -50 to -5 dBm; table into doc/design-notes.md
+    make datasheet   # make linearity, the sweep and gamma benches, then doc/plots/*.png and the tables of doc/datasheet.md
 
 CI runs `bash .ci/run`, which checks the tools, prints signoff/pending and calls
 `make test`.
 
 The project needs **signoff**, the sign-off tool on this machine, with ngspice 45,
-xschem, Magic, Netgen, KLayout, Tcl 8.6 with tcllib and the IHP SG13G2 kit under
-$PDK_ROOT. Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF
+xschem, Magic, Netgen, KLayout, Icarus Verilog 13, Tcl 8.6 with tcllib and the IHP SG13G2
+kit under $PDK_ROOT. Its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which is the case for
 signoff/lentacal.toml today; signoff/lentacal_core.toml ends SIGNOFF PASS.
 
@@ -104,7 +115,7 @@ signoff/lentacal.toml today; signoff/lentacal_core.toml ends SIGNOFF PASS.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/lentacal.toml | models | the locked limits (signoff/lentacal.limits.toml, unchanged): rf and tone on the extracted lentacal_core and the bias schematic at every corner and over 30 mismatch samples; startup, startup_late, trim_step, outdc and bias decks; rf_schematic for the trim on schematic transistors; the planted start-up fault |
+| signoff/lentacal.toml | models | the locked limits (signoff/lentacal.limits.toml, unchanged): rf, tone and model on the extracted lentacal_core and the bias schematic at every corner, rf over 30 mismatch samples; startup, startup_late, trim_step, outdc and bias decks; rf_schematic for the trim on schematic transistors; the planted start-up fault and the planted CS bias fault (the nf row must fail) |
 | signoff/lentacal_core.toml | analog | the drawn core: DRC (the kit's KLayout deck), LVS, extraction, its own row (benches/core.sp), the planted layout fault |
 
 ## Files
@@ -113,9 +124,10 @@ signoff/lentacal.toml today; signoff/lentacal_core.toml ends SIGNOFF PASS.
 |---|---|
 | xschem/ | the four leaf cells, one block a file, with each device's current and the reason for its size |
 | spice/ | lentacal_core.spice and lentacal.spice (hand-written hierarchy); lentacal_core_est.spice, the core with estimated wire loads for the schematic runs |
-| layout/ | lentacal_core.tcl (the drawn core), rules.tcl (LU.b and wide-metal spacing), plot.tcl (the PNG) |
-| benches/ | env.sp (the bench environment), rf.tcl and tone.tcl (command benches that run the trim procedure), startup.sp, startup_late.sp, trim_step.sp, outdc.sp, bias.sp, core.sp |
-| tcl/ | trim.tcl (the trim procedure), measure.tcl, bench.tcl, crossings.tcl |
+| layout/ | lentacal_core.tcl (the drawn core), rules.tcl (LU.b and wide-metal spacing), plot.tcl (the layout PNG) |
+| model/ | lentacal_model.sv (the model), lentacal_model_tb.sv (its self-checking bench), lentacal_model_measure.sv (gain, IIP3 and the sweep), fit.tcl (the model bench), run.tcl (runs the bench and the bad-file cases) |
+| benches/ | env.sp (the bench environment), core_env.sp (the core alone, for the model's block runs), rf.tcl, tone.tcl and sweep.tcl (command benches that run the trim procedure), startup.sp, startup_late.sp, trim_step.sp, outdc.sp, bias.sp, core.sp, gamma.sp |
+| tcl/ | trim.tcl (the trim procedure), measure.tcl, bench.tcl, crossings.tcl, linearity.tcl, datasheet.tcl, plot.tcl (PNG charts) |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the two configurations, the locked limits and pending |
-| doc/ | design-notes.md, design_review.rst, plots/ |
+| doc/ | datasheet.md, design-notes.md, design_review.rst, plots/ (written by `make datasheet` and `make plots`) |

@@ -1,14 +1,12 @@
 # lentacal design notes
 
-What was measured while the circuit was built and closed over the corners, where the
-plan's budgets moved, each design failure with its cause and fix, and the attempts on
-the rows that are still open. Citations are to "lentacal specification", to the plan
-("lentacal architecture") and to its review ("lentacal plan review").
-
 ## Runs
 
 | run | what was run | netlist |
 |---|---|---|
+| S3 | `signoff run signoff/lentacal.toml` on the tree of the commit that adds the model, 2026-12-24: S2's benches and the model bench at the four corners. The circuit is S2's, and every figure of S2 below was read again from S3 unchanged | as S2; the model bench's block runs use the extracted core |
+| M1 | `make linearity` on the same tree: the model bench at the four corners, then the fitted model in Icarus over -50 to -5 dBm | model |
+| D1 | `make datasheet` on the same tree: the sweep bench (benches/sweep.tcl, 1.5 to 3.5 GHz and Re(Zin) at every code) at the four corners and benches/gamma.sp at tt | extracted core with the schematic bias; the gamma deck is kit devices alone |
 | S2 | `signoff run signoff/lentacal.toml` on the tree of the commit that adds this table, 2026-12-24: rf and tone on the extracted lentacal_core, startup, startup_late, outdc and bias decks, rf_schematic on the leaf schematics, 30 mismatch samples at tt | **extracted** core (Magic, capacitance only) with the **schematic** bias for rf and tone; **schematic** with the estimated wire loads of spice/lentacal_core_est.spice for rf_schematic |
 | L1 | `signoff run signoff/lentacal_core.toml` on the same tree: DRC, LVS, extraction and the core's own row | layout |
 | X1 | `make crossings` on the same tree (table below) | schematic with estimated wire loads |
@@ -133,6 +131,50 @@ Run X1: `make crossings` (2026-12-24, schematic, exit 0).
 | ss_highvdd_cold (ss, 1.32 V, -20 C, wcs) | 22 | 10.34 | 4.303 | -0.324 | 46.14 | 0.1584 | 0.2681 | 0.09734 | 0.3479 | 0.1971 | 0.0004081 | 1.215 | 55.38 |
 | tt_lowvdd_hot (tt, 1.08 V, 85 C, typ) | 11 | 9.004 | 5.411 | -0.8382 | 45.87 | -0.06865 | 0.0348 | 0.1341 | 0.1518 | -0.07772 | 0.002342 | 1.017 | 59.77 |
 <!-- end of crossings table -->
+
+## Model
+
+model/fit.tcl (the model bench) trims the whole amplifier at the corner, reads the four
+bias pins from its operating point, and runs the signal core alone with those pins held by
+sources: .ac for G and the pad transfer Hp, .noise for the noise figure, and transient
+tones at -30, -20, -15 and -10 dBm for c3, fitted by least squares to
+Y/X = G (1 + c3 |X|^2). The whole amplifier's .ac at the same code gives the transistors'
+gain. Run S3:
+
+| corner | code | G | c3 (1/V^2) | NF | transistors | model less transistors | IIP3, model | IIP3, closed form |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14 | 9.87 dB, -16.5 deg | -6.80 + 0.84j | 4.85 dB | 9.69 dB | +0.18 dB | 0.65 dBm | 0.65 dBm |
+| slow_cold | 25 | 10.03 dB, -18.1 deg | -11.95 + 0.95j | 4.37 dB | 9.86 dB | +0.17 dB | -1.65 dBm | -1.65 dBm |
+| slow_hot | 13 | 8.92 dB, -16.2 deg | -7.75 + 0.78j | 5.44 dB | 8.79 dB | +0.13 dB | -0.34 dBm | -0.34 dBm |
+| fast_hot | 5 | 9.30 dB, -14.6 deg | -4.63 + 0.76j | 5.44 dB | 9.12 dB | +0.17 dB | 2.00 dBm | 2.00 dBm |
+
+The core alone reads 0.13 to 0.18 dB above the whole amplifier. In the whole amplifier the
+bias pins are decoupled but not quiet: at tt they carry 2 to 4 % of the pad voltage at
+2.44 GHz (VG_CG 3.8 %, VB_CS 4.2 %, VB_CSN 2.9 %, VB_BLD 2.1 %, one .ac of the S3 deck),
+where the block runs hold them ideal. Against the .ac gain, the tones at tt compress by
+0.073 dB at -20 dBm and 0.902 dB at -10 dBm, and the fitted cubic gives 0.076 and 0.903 dB.
+
+The planted circuit fault tests/faults/cs_diode_doubled.patch draws the CS bias diode MDCN
+with two fingers: the CS stage runs at 0.86 mA instead of 1.49 mA, the model bench's nf_db
+moves from 4.85 to 5.22 dB at tt and from 5.44 to 5.81 dB at fast_hot, its gain_db from
+9.87 to 8.75 dB, and the nf row fails (a scratch copy, rf and model at tt and fast_hot, and
+rf_schematic at tt).
+
+## Linearity
+
+The model is a pure cubic, so its IM3 rises 3 dB per dB and the IIP3 is the same at every
+level. Compression from the cubic gives the P1dB.
+
+<!-- linearity table: written by tcl/linearity.tcl -->
+Run M1: `make linearity` (2026-12-24, model fitted on the extracted core).
+
+| corner | code | small-signal gain | gain at -20 dBm | gain at -10 dBm | P1dB (input) | IIP3 at -30 dBm | IIP3 at -20 dBm |
+|---|---|---|---|---|---|---|---|
+| tt | 14 | 9.87 dB | 9.79 dB | 9.09 dB | -9.0 dBm | 0.6 dBm | 0.6 dBm |
+| slow_cold | 25 | 10.03 dB | 9.91 dB | 8.67 dB | -11.3 dBm | -1.6 dBm | -1.6 dBm |
+| slow_hot | 13 | 8.92 dB | 8.83 dB | 7.93 dB | -10.0 dBm | -0.3 dBm | -0.3 dBm |
+| fast_hot | 5 | 9.30 dB | 9.24 dB | 8.74 dB | -7.6 dBm | 2.0 dBm | 2.0 dBm |
+<!-- end of linearity table -->
 
 ## Design failures, causes and fixes
 

@@ -1,0 +1,275 @@
+# lentacal datasheet
+
+lentacal is a low-noise transconductance amplifier for the 2.4 GHz receiver of a wearable
+SoC, on IHP SG13G2 with sg13_lv devices. It takes the antenna at the die pad, matches it to
+50 ohm and drives a passive mixer differentially. A common-gate (CG) device sets the match.
+Its channel noise appears in phase at both outputs and is cancelled by an AC-coupled
+complementary common-source (CS) stage that senses the same input. A constant-gm bias
+generator with a 5-bit current trim holds Re(Zin) on target against process, supply,
+temperature and resistor spread. The supply is 1.08 to 1.32 V and the junction range is
+-20 to 85 C.
+
+## Block diagram
+
+```
+                      VDD ─────────────┬──────────────┬──────────────────┐
+                                      R1 (6 rppd units)  M_BLD (PMOS bleed, VB_BLD)
+  50 Ω ─ 1 nH ─┬─ RFIN ─ C_IN ─ X ─┬─ M_CG ───── CGD ─ C_A ─ OUTP ─┬─ R3 ─ VSS
+   (bond,Q 20) │   8.4 pF          │  (gate VG_CG)                 mixer 150 Ω ∥ 100 fF
+            C_pad 100 fF         M_SRC (VB_CS)       ┌─ M_CSP (gp: rhigh from CSD)
+             (Q 20)                │          X ─ C_CP ─┤      │
+                                  R_SRC       X ─ C_CN ─┼─ M_CSN (gn: rhigh from VB_CSN)
+                                   │                    └─ CSD ─ C_B ─ OUTN ─┬─ R4 ─ VSS
+                                  VSS                                        ├─ R2 ─ C_R2 ─ VSS
+                                                                        mixer 150 Ω ∥ 100 fF
+  IREF, TRIM[4:0] ─► lentacal_bias ─► VG_CG, VB_CS, VB_BLD, VB_CSN
+```
+
+| block | cell | contents |
+|---|---|---|
+| bias | lentacal_bias | constant-gm core with start-up, 5-bit binary-weighted trim of I_unit (12 + code), the VG_CG replica, the bleed and CS bias legs, decoupling |
+| CG stage | lentacal_cg | C_IN, M_CG, the degenerated current source M_SRC and R_SRC, the degenerated PMOS bleed M_BLD |
+| CS stage | lentacal_cs | coupling capacitors C_CP and C_CN, the complementary inverter M_CSP and M_CSN, rhigh gate bias |
+| load | lentacal_load | the common-centroid rppd array R1 and R2, output coupling C_A and C_B, DC returns R3 and R4, supply decoupling |
+
+The signal core (lentacal_core) holds the CG stage, the CS stage and the load, and is drawn
+in Magic. The bias generator stays on its schematic.
+
+## Pins
+
+| pin | type | description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground, through the paddle downbonds |
+| RFIN | analog in | the die pad. DC-blocked on die by C_IN (8.4 pF), so the antenna may be DC-grounded |
+| OUTP | analog out | CG side, in phase with RFIN. AC-coupled current into the mixer, with a ~10 kohm DC return to VSS |
+| OUTN | analog out | CS side. AC-coupled as OUTP |
+| IREF | analog in | 5 to 20 uA sourced into the pin, 10 uA nominal. It may arrive up to 2 us after the supply reaches 90 % |
+| TRIM0 to TRIM4 | digital in | static CMOS levels, code = sum of TRIMn 2^n, from the SoC's trim register |
+
+The outputs' common mode is set by the mixer and may lie anywhere from 0 to 0.7 V. At 0.6 V
+each output draws at most 66 uA from the mixer through its DC return (run S3).
+
+There is no logic in lentacal: the trim pins are static levels that the SoC's register
+drives, so the logic items of the specification (a bench around the model, the reset test,
+the OpenROAD flow and the logic fault) do not apply.
+
+## Electrical characteristics
+
+Conditions: 50 ohm source at 290 K through a 1 nH bond wire (Q 20) and a 100 fF pad (Q 20),
+mixer load of 150 ohm and 100 fF a side, IREF 10 uA, trim code from the trim procedure at
+each corner. Min and max are taken over the four corners (or the 30 mismatch samples where
+the row says so), and typ is tt.
+
+| corner | process | VDD | temperature | rppd, rhigh, MIM |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| slow_cold | ss | 1.08 V | -20 C | wcs |
+| slow_hot | ss | 1.08 V | 85 C | wcs |
+| fast_hot | ff | 1.32 V | 85 C | bcs |
+
+The runs are listed in doc/design-notes.md (Runs). "Extracted" rows run the signal core from its Magic extraction (capacitance only) with the
+bias generator on its schematic. "Schematic" rows run every block from its schematic with
+estimated wire loads. "Model" rows come from the SystemVerilog model fitted at the corner.
+
+<!-- characteristics: written by tcl/datasheet.tcl -->
+Run S3: `signoff run signoff/lentacal.toml` (2026-12-24); the gamma figures below are from `make datasheet` at tt.
+
+| parameter | min | typ | max | limit | source |
+|---|---|---|---|---|---|
+| noise figure at 2.44 GHz | 4.37 dB | 4.85 dB | 5.44 dB | <= 5.5 dB | extracted, S3 |
+| noise figure at 2.44 GHz, tt (stretch) | 4.85 dB | 4.85 dB | 4.85 dB | <= 4.0 dB | extracted, S3 |
+| S11, 2.40 to 2.48 GHz, worst | -16.4 dB | -15.4 dB | -13.3 dB | <= -8 dB | extracted, S3 |
+| voltage gain, die pad to mixer, 2.44 GHz | 8.79 dB | 9.69 dB | 9.86 dB | >= 10 dB | extracted, S3 |
+| gain of a -30 dBm tone, transient | 8.78 dB | 9.68 dB | 9.85 dB | >= 10 dB | extracted, S3 |
+| output amplitude balance | -0.898 dB | -0.165 dB | 0.353 dB | -1 to 1 dB | extracted, S3 |
+| output phase balance | -5.07 deg | -4.54 deg | -0.913 deg | -10 to 10 deg | extracted, S3 |
+| amplitude balance, 30 mismatch samples, tt | -0.811 dB |  | 0.35 dB | -1 to 1 dB | extracted, S3 |
+| phase balance, 30 mismatch samples, tt | -5.34 deg |  | -3.88 deg | -10 to 10 deg | extracted, S3 |
+| Re(Zin) after trim | 45.8 ohm | 45.8 ohm | 46.4 ohm | 45 to 55 ohm | extracted, S3 |
+| Re(Zin) after trim | 45.5 ohm | 46.3 ohm | 46.3 ohm | 45 to 55 ohm | schematic, S3 |
+| supply current, tt | 3.27 mA | 3.27 mA | 3.27 mA | <= 8 mA | extracted, S3 |
+| start-up, 100 ns and 10 us ramps, codes 0 and 31 | 0.352 us |  | 2.46 us | <= 5 us | schematic, S3 |
+| start-up with IREF 2 us late | 0.353 us |  | 4.5 us | <= 5 us | schematic, S3 |
+| current after the code steps 0 to 31, against its operating point | 0.999 | 1 | 1 | 0.98 to 1.02 | schematic, S3 |
+| current after the code steps 31 to 0, against its operating point | 1 | 1 | 1 | 0.98 to 1.02 | schematic, S3 |
+| core current change, IREF 5 to 20 uA | 0.000182 % | 0.000654 % | 0.00643 % | <= 1 % | schematic, S3 |
+| DC drawn by OUTP from a 0.6 V mixer | 54.5 uA | 60.4 uA | 66.2 uA | <= 100 uA | schematic, S3 |
+| DC drawn by OUTN from a 0.6 V mixer | 54.5 uA | 60.4 uA | 66.2 uA | <= 100 uA | schematic, S3 |
+| model gain less the transistors' gain, tt | 0.18 dB | 0.18 dB | 0.18 dB | -0.5 to 0.5 dB | model, S3 |
+| input IP3 per tone, available power (stretch) | -1.65 dBm | 0.649 dBm | 2 dBm | >= -10 dBm | model, S3 |
+<!-- end of characteristics -->
+
+The gain row and the transient gain row are under the specification's 10 dB at every
+corner, and the stretch noise figure at tt is above 4 dB. Both are listed as unmet in
+signoff/pending, with the attempts made in doc/design-notes.md.
+
+## Typical curves
+
+Curves from run D1 (`make datasheet`) on the extracted core at the code that the trim procedure
+finds at each corner; the output-power curve is from the model (`make linearity`).
+
+![S11](plots/s11.png)
+
+![noise figure](plots/nf.png)
+
+![gain](plots/gain.png)
+
+![Re(Zin) against code](plots/rezin_code.png)
+
+![balance of the mismatch samples](plots/balance_samples.png)
+
+![output against input power](plots/pout_pin.png)
+
+## Linearity
+
+The model's cubic is fitted from transient tones at -30, -20, -15 and -10 dBm available
+power on the extracted core. The two-tone IIP3 and the 1 dB compression point from
+`make linearity` (run M1, model):
+
+<!-- linearity: written by tcl/datasheet.tcl -->
+| corner | P1dB, input | IIP3, input per tone |
+|---|---|---|
+| tt | -9.0 dBm | 0.6 dBm |
+| slow_cold | -11.3 dBm | -1.6 dBm |
+| slow_hot | -10.0 dBm | -0.3 dBm |
+| fast_hot | -7.6 dBm | 2.0 dBm |
+<!-- end of linearity -->
+
+## Trim procedure
+
+The trim sets every current of the bias generator to I_unit (12 + code). Re(Zin) at the die
+pad falls as the code rises, by 0.3 to 1.2 ohm a step at tt. tcl/trim.tcl holds the
+procedure (::trim::search), which takes a command that returns Re(Zin) at a given code.
+Every bench that needs a code runs it on the netlist that it is given, one short .ac run
+per trial code, as it would run on silicon against a measurement of Re(Zin):
+
+1. Measure Re(Zin) at 2.44 GHz at the pad.
+2. Search the five bits from the MSB by successive approximation: a bit is kept when
+   Re(Zin) at the trial code is still above the target of 46 ohm.
+3. Compare the code found with the next code up and keep the one nearer 46 ohm; a tie goes
+   to the lower code.
+4. Write the code to TRIM4 to TRIM0. The amplifier settles within 5 us after the code
+   changes (rows trim_step_up and trim_step_back).
+
+The target sits 4 ohm under the window's centre. The gain rises as Re(Zin) falls, and the
+match lies close to the wall set by the capacitance at RFIN, so the lower target buys gain
+while a step of at most 1.2 ohm still lands inside 45 ohm.
+
+| corner | code, extracted | Re(Zin) at code 14 | error before trim | Re(Zin) after trim | error after trim |
+|---|---|---|---|---|---|
+| tt | 14 | 45.8 ohm | -0.2 ohm | 45.8 ohm | -0.2 ohm |
+| slow_cold | 25 | 52.0 ohm | +6.0 ohm | 45.8 ohm | -0.2 ohm |
+| slow_hot | 13 | 45.3 ohm | -0.7 ohm | 46.3 ohm | +0.3 ohm |
+| fast_hot | 5 | 40.7 ohm | -5.3 ohm | 46.4 ohm | +0.4 ohm |
+
+Errors are against the 46 ohm target (run S3, extracted core). The whole code range spans
+58.1 to 38.3 ohm at tt.
+
+The procedure stops with an error, and the amplifier must be treated as failed, when:
+
+| message | cause |
+|---|---|
+| `no code lands in 45 to 55 ohm: best code C gives R ohm` | the capacitance at RFIN or the resistor spread is beyond the trim range |
+| `Re(Zin) does not fall with the code: code A gives R ohm, code B gives S ohm` | a trim bit or the bias generator is broken |
+| `Re(Zin) at code C is not a finite number` | the measurement failed |
+
+## Start-up and IREF
+
+The constant-gm core starts from IREF, which a shunt of four times the core's mirror device
+takes over once the core runs. From then on IREF moves the core current by at most
+0.0064 % over 5 to 20 uA (row iref_shift, run S3). The supply current settles within 2 % of
+its operating point in at most 2.5 us after the supply reaches 90 %, for supply ramps of
+100 ns and 10 us at codes 0 and 31. With IREF arriving 2 us late it settles within 4.5 us.
+After the code steps from 0 to 31 or back while running, the supply current 4 us later is
+within 0.1 % of the new code's operating point.
+
+## Layout
+
+The signal core is 531.4 x 196.4 um, drawn by layout/lentacal_core.tcl. R1 and R2 sit in a
+common-centroid rppd array with dummies, M_CG, M_SRC and the CS devices are interleaved
+fingers, the MIMs sit beside their nodes, and the X node and the CGD and CSD wires are kept
+short and away from the substrate. Pins are labelled on the cell boundary,
+measured from its lower-left corner:
+
+| pin | layer | x | y |
+|---|---|---|---|
+| RFIN | Metal5 | 274.7 um | 195.9 um |
+| OUTP | Metal5 | 343.0 um | 195.9 um |
+| OUTN | Metal5 | 343.0 um | 0.5 um |
+| VG_CG | Metal4 | 0.3 um | 114.2 um |
+| VB_BLD | Metal4 | 0.3 um | 112.7 um |
+| VB_CS | Metal4 | 0.3 um | 111.2 um |
+| VB_CSN | Metal4 | 0.3 um | 93.0 um |
+| VDD | Metal2 | 0.5 um | 98.2 um |
+| VSS | Metal2 | 0.5 um | 79.2 um |
+
+![layout of lentacal_core](plots/lentacal_core_layout.png)
+
+## Model
+
+model/lentacal_model.sv is a real-number SystemVerilog model of the amplifier on the
+complex envelope at 2.44 GHz, sampled at SAMPLE_HZ (default 100 MHz):
+
+y = G x (1 + c3 |x|^2) + n
+
+| port | type | description |
+|---|---|---|
+| clk | input logic | one sample a rising edge |
+| x_re, x_im | input real | die-pad voltage envelope, V peak |
+| y_re, y_im | output real | v(OUTP) - v(OUTN) envelope, V peak |
+| ready | output logic | high once the parameter file is read |
+
+G and c3 are complex. n is Gaussian with a one-sided density (F - 1) 4 k 290 K 50 ohm |G Hp|^2
+per component over the sample bandwidth, with Hp the pad voltage per volt of the source.
+model/fit.tcl writes the parameter file (corner, code, gain_re, gain_im, c3_re, c3_im,
+nf_db, hpad_re, hpad_im) at each corner from block runs of the signal core; a missing or
+garbled file stops the simulation with a message. The file is named by the parameter PARAMS
+or the plusarg +params=FILE, and the noise seed by SEED or +seed=N. Compile with
+`iverilog -g2012`; `make model` runs the self-checking bench model/lentacal_model_tb.sv, and
+model/lentacal_model_measure.sv prints the gain, the two-tone IIP3 and, with +sweep, the
+output against input power.
+
+## What changed from the published design
+
+The published design ("Noise Analysis of the CG-CS Low Noise Transconductance Amplifier",
+section III) runs 10 mA in 0.13 um CMOS with gamma_n = 1.35 and gamma_p = 1 and no trim.
+lentacal runs 3.3 mA from 1.08 V, so three of its assumptions were measured here again.
+
+**Headroom of the load-plus-CG stack at 1.08 V and -20 C.** The CG current passes R1,
+M_CG, M_SRC and R_SRC in series. At slow_cold the thresholds rise and the supply is at its
+low end, which leaves the stack as follows (run S2, schematic, code 24):
+
+| quantity | slow_cold | tt |
+|---|---|---|
+| R1 drop | 0.476 V | 0.469 V |
+| v(X) | 0.311 V | 0.471 V |
+| VDD - VG_CG | 0.050 V | 0.052 V |
+| M_CG Vds - Vdsat | 116 mV | 59 mV |
+| M_SRC Vds - Vdsat | 55 mV | 190 mV |
+
+To fit, VG_CG sits 50 mV under VDD from a replica, M_SRC is 0.3 um long for a lower Vdsat,
+and the R1 current is a resistor ratio times a V_SG, so its drop does not grow with the
+code. The CS stage is AC-coupled and biases itself, so it takes no part of the stack.
+
+**Device gamma.** The kit's devices at their bias in the amplifier (run D1, tt):
+
+<!-- gamma: written by tcl/datasheet.tcl -->
+| device | bias at tt | gamma, kit | gamma, published design |
+|---|---|---|---|
+| M_CSN, 48/0.13 um | V_GS 0.65 V, V_DS 0.49 V | 0.83 | 1.35 |
+| M_CSP, 48/0.13 um | V_SG = V_SD = 0.71 V | 1.52 | 1 |
+| M_CG, 72/0.13 um | V_GS 0.68 V, V_DS 0.26 V, V_SB 0.47 V | 0.84 | 1.35 |
+<!-- end of gamma -->
+
+The NMOS devices are quieter than the published figure and the PMOS noisier. Under a match,
+equation 8 of the published design gives the CG and CS stages together a share of gamma in
+F - 1. Here that share is 0.87 at tt (M_CG 0.02, M_CSN 0.37, M_CSP 0.48, run N1 in
+doc/design-notes.md), of a total F - 1 of 2.04; the rest is the current sources, the bleed
+and the load resistors.
+
+**Resistor spread.** rppd moves by -10 and +10 % at the bcs and wcs corners and rhigh by
+-25 and +25 %. Without trim, Re(Zin) at code 14 would lie between 40.7 and 52.0 ohm over the
+corners. The trim takes Re(Zin) to within 0.4 ohm of its
+target, and R1, R2 and RV are units of the same rppd sheet, so the output ratio and the R1
+drop follow ratios rather than absolute values.
