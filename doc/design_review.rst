@@ -105,17 +105,17 @@ Second round
      - the CG stack does not fit 1.08 V (slow_hot needed about 1.22 V)
      - blocking
      - VG_CG replica drop cut to about 0.05 V, M_SRC at L = 0.3 um, the R1 drop defined (D2); the stack fits 1.08 V, but M_CG is 68 mV and M_SRC 15 mV out of saturation at slow_hot, where the bleed sink leaves saturation
-     - rf_schematic margins at every corner and crossing; gain and nf rows; pending: the gain rows and the stack margins, with seven recorded attempts
+     - rf_schematic margins at every corner and crossing; gain and nf rows; pending: the gain rows and the stack margins, with the attempts E1 to E7, H1 and H2 recorded
    * - D2
      - CGD set by a difference of two mirrored currents
      - major
      - RV across the bleed's bias diode: the core's R1 carries 16 V_SG/RV; the mirrored bleed sink (MBSK) is two M_SRC units
-     - rf_schematic prints r1_drop_v and margin_bsk_v; the bias bench prints the R1 current at codes 0, 14 and 31; pending: the bleed sink's headroom at slow_hot
+     - rf_schematic prints r1_drop_v and margin_bsk_v; the bias bench prints the R1 current at codes 0, 14 and 31; pending: the bleed sink's headroom at slow_hot, four attempts recorded (H2 saturates it through an added loop, not kept)
    * - D3
      - balance drifts over the corners; no layout share in the mismatch budget
      - major
      - CS on the same trimmed law as the CG; CS bias diode a 2 um finger of M_CSN; CS current set to centre the balance
-     - locked rows balance_amp_corners and balance_phase_corners on the extracted core (-0.90 to +0.35 dB); 30-sample rows (-0.81 to +0.35 dB); pending: the plan's 0.3 dB nominal and three crossings past 1 dB, because the CS current follows the supply
+     - locked rows balance_amp_corners and balance_phase_corners on the extracted core (-0.90 to +0.35 dB); 30-sample rows (-0.81 to +0.35 dB); pending: the plan's 0.3 dB nominal and three crossings past 1 dB, because the CS current follows the supply; attempts B1 to B3 recorded, best -0.64 dB at fast_hot; the planted CS bias fault (MDCN with two fingers), which the nf row must catch
    * - D4
      - IREF is not start-up only (the shunt was a 1:1 copy of MN1)
      - major

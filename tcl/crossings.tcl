@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [info script]] document.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build crossings]
@@ -87,12 +88,5 @@ foreach {name process vdd temp passives} $crossings {
 
 # table into the design notes
 set stamp "Run X1: `make crossings` ([clock format [clock seconds] -format %Y-%m-%d -gmt 1], schematic, exit $rc)."
-set text [slurp $notes]
-set begin "<!-- crossings table: written by tcl/crossings.tcl -->"
-set end "<!-- end of crossings table -->"
-set first [string first $begin $text]
-set last [string first $end $text]
-if {$first < 0 || $last < $first} { error "doc/design-notes.md has no crossings table markers" }
-set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$stamp\n\n$table[string range $text $last end]"
-spit $notes $text
+document_replace $notes "<!-- crossings table: written by tcl/crossings.tcl -->" "<!-- end of crossings table -->" "$stamp\n\n$table"
 puts $table

@@ -2,6 +2,7 @@ package require Tcl 8.6
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] plot.tcl]
 source [file join [file dirname [info script]] linearity.tcl]
+source [file join [file dirname [info script]] document.tcl]
 
 namespace eval ::datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -87,8 +88,8 @@ proc ::datasheet::limit_text {limit} {
 }
 
 # min, tt and max of each row from a run's values.csv
-proc ::datasheet::table {csv run} {
-    variable rows
+proc ::datasheet::table {csv run {rows ""}} {
+    if {$rows eq ""} { set rows $::datasheet::rows }
     set values [dict create]
     foreach line [lrange [split [string trim [slurp $csv]] \n] 1 end] {
         set fields [split $line ,]
@@ -112,14 +113,6 @@ proc ::datasheet::table {csv run} {
         append text "| $what | [join $cells { | }] | [limit_text $limit] | $source, $run |\n"
     }
     return $text
-}
-
-proc ::datasheet::replace {path begin end body} {
-    set text [slurp $path]
-    set first [string first $begin $text]
-    set last [string first $end $text]
-    if {$first < 0 || $last < $first} { error "$path has no markers '$begin'" }
-    spit $path "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$body[string range $text $last end]"
 }
 
 proc ::datasheet::scratch_config {} {
@@ -216,18 +209,18 @@ proc ::datasheet::main {} {
         set value [lindex [dict get $data iip3_dbm] [lsearch -exact -real $pins -30]]
         append table "| $corner | [expr {$p1 eq "" ? "above -5 dBm" : [format "%.1f dBm" $p1]}] | [format "%.1f dBm" $value] |\n"
     }
-    replace $sheet "<!-- linearity: written by tcl/datasheet.tcl -->" "<!-- end of linearity -->" $table
+    document_replace $sheet "<!-- linearity: written by tcl/datasheet.tcl -->" "<!-- end of linearity -->" $table
 
     # electrical characteristics
     set stamp "Run S3: `signoff run signoff/lentacal.toml` ([clock format [file mtime $csv] -format %Y-%m-%d -gmt 1]); the curves and the gamma table are from run D1 (`make datasheet`)."
-    replace $sheet "<!-- characteristics: written by tcl/datasheet.tcl -->" "<!-- end of characteristics -->" \
+    document_replace $sheet "<!-- characteristics: written by tcl/datasheet.tcl -->" "<!-- end of characteristics -->" \
         "$stamp\n\n[table $csv S3]"
     set figures {}
     foreach name {gamma_csn gamma_csp gamma_cg} {
         if {![regexp "$name=(\[-0-9.eE+]+)" $gamma -> value]} { error "the gamma bench printed no $name" }
         lappend figures [format %.2f $value]
     }
-    replace $sheet "<!-- gamma: written by tcl/datasheet.tcl -->" "<!-- end of gamma -->" \
+    document_replace $sheet "<!-- gamma: written by tcl/datasheet.tcl -->" "<!-- end of gamma -->" \
         "| device | bias at tt | gamma, kit | gamma, published design |\n|---|---|---|---|\n| M_CSN, 48/0.13 um | V_GS 0.65 V, V_DS 0.49 V | [lindex $figures 0] | 1.35 |\n| M_CSP, 48/0.13 um | V_SG = V_SD = 0.71 V | [lindex $figures 1] | 1 |\n| M_CG, 72/0.13 um | V_GS 0.68 V, V_DS 0.26 V, V_SB 0.47 V | [lindex $figures 2] | 1.35 |\n"
     puts "wrote $sheet"
 }

@@ -1,5 +1,6 @@
 package require Tcl 8.6
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] document.tcl]
 
 namespace eval ::linearity {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -94,15 +95,8 @@ proc ::linearity::main {} {
     }
 
     set notes [file join $root doc design-notes.md]
-    set f [open $notes]; set text [read $f]; close $f
-    set begin "<!-- linearity table: written by tcl/linearity.tcl -->"
-    set end "<!-- end of linearity table -->"
-    set first [string first $begin $text]
-    set last [string first $end $text]
-    if {$first < 0 || $last < $first} { error "doc/design-notes.md has no linearity table markers" }
     set stamp "Run M1: `make linearity` ([clock format [clock seconds] -format %Y-%m-%d -gmt 1], model fitted on the extracted core)."
-    set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$stamp\n\n$table[string range $text $last end]"
-    set f [open $notes w]; puts -nonewline $f $text; close $f
+    document_replace $notes "<!-- linearity table: written by tcl/linearity.tcl -->" "<!-- end of linearity table -->" "$stamp\n\n$table"
     puts $table
 }
 

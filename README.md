@@ -85,7 +85,21 @@ holds the stack at each corner, the capacitance budget, the crossings, the noise
 model fit and each design failure; doc/design_review.rst holds the review findings and what
 guards each. What is not met is listed, with its reason, in signoff/pending.
 
-RELEASE_VERDICTS
+## Release
+
+`signoff run --release` on each configuration, on the tree of the commit that adds this
+section (2026-12-24):
+
+| configuration | verdict | rows that keep it from passing, with their best figures |
+|---|---|---|
+| signoff/lentacal.toml | SIGNOFF FAIL | gain: 8.79 dB at slow_hot, 9.69 dB at tt (extracted; at least 10 dB). function: 8.78 dB at slow_hot (tone transient, extracted). function_typical: 9.68 dB at tt. Best attempt at slow_hot 9.19 dB extracted (E7, H2), not kept |
+| signoff/lentacal_core.toml | SIGNOFF PASS | none |
+
+The three rows are listed in signoff/pending with their attempts (doc/design-notes.md,
+Gain). Their limits are locked, and a configuration cannot add an out_of_reach record to
+a locked row, so they keep the release from passing. The plan's budgets that are not met
+(bleed sink headroom, stack margins, balance budget, crossings) are the project's own rows
+in signoff/pending and do not gate the release.
 
 ![layout of lentacal_core](doc/plots/lentacal_core_layout.png)
 

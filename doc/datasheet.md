@@ -73,7 +73,7 @@ bias generator on its schematic. "Schematic" rows run every block from its schem
 estimated wire loads. "Model" rows come from the SystemVerilog model fitted at the corner.
 
 <!-- characteristics: written by tcl/datasheet.tcl -->
-Run S3: `signoff run signoff/lentacal.toml` (2026-12-24); the gamma figures below are from `make datasheet` at tt.
+Run S3: `signoff run signoff/lentacal.toml` (2026-12-24); the curves and the gamma table are from run D1 (`make datasheet`).
 
 | parameter | min | typ | max | limit | source |
 |---|---|---|---|---|---|

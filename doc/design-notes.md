@@ -12,6 +12,7 @@
 | X1 | `make crossings` on the same tree (table below) | schematic with estimated wire loads |
 | N1 | the rf_schematic deck of run S2 at tt and slow_hot, run again with `noise` and `print all` to split F - 1 by device | schematic |
 | E1 to E7 | scratch copies of the tree, `signoff sim ... rf --corner tt,slow_cold,slow_hot,fast_hot`, one change each (the attempts below); not kept in the repository | schematic unless the line says extracted |
+| B1 to B3, H1 to H2 | scratch copies with lentacal_bias changed, rf and rf_schematic at the four corners, some with 30 samples, start-up and crossings (Attempts on the plan's open budgets); not kept | extracted and schematic, as each line says |
 
 Run S1, the first circuit's, is no longer reproduced by the tree: its figures below are quoted
 for comparison only.
@@ -277,6 +278,37 @@ at RFIN (the pad and C_IN's plate alone are 155 fF).
 | E5 | R1 8 units, RV scaled | R1 drop up 0.05 V, M_CG margins negative at slow_hot and fast_hot; 8.68 dB slow_hot |
 | E6 | two diodes clamping VG_CG at fast, hot corners | +0.3 dB at fast_hot; NF at slow_hot 5.58 to 5.67 dB |
 | E7 | bleed sink on its own trimmed legs (failure 16), extracted | 9.19 dB slow_hot; bleed in triode, -1.19 dB balance and 5.55 dB NF at fast_hot |
+
+## Attempts on the plan's open budgets
+
+Runs B1 to B3 and H1 to H2 are scratch copies of the tree with lentacal_bias changed
+(the drawn core untouched), `signoff sim ... rf` (extracted) and `rf_schematic` at the four
+corners, 2026-12-24; none is kept in the repository. Figures are balance, NF and gain.
+
+Balance over the corners (plan: 0.3 dB nominal, 0.4 dB at 3 sigma). The first attempt,
+a CS bias diode of four fingers, is under Balance above.
+
+| attempt | change | extracted, tt / slow_cold / slow_hot / fast_hot | result |
+|---|---|---|---|
+| B1 | a replica of the CS inverter (6 um devices, self-biased like M_CSP and M_CSN) whose drain sits at CSD sets VB_CSN through a loop, so the CS current is a copy of a trimmed current at the CS stage's own Vds | -0.14, +0.35, -0.25, -0.77 dB | the CS current follows the CG current within 1 % at tt, yet gm_CS/gm_CG still rises 12 % from slow_cold to fast_hot: the drain voltage of the bias diode is the smaller part of failure 17 |
+| B2 | a trim law of its own for the CS legs, I_unit (7 + 1.28 code) to (10 + 1.1 code) | best balance +0.01, +0.19, -0.13, -0.17 dB | meets 0.3 dB at every corner, but NF at fast_hot reads 5.55 dB and the gain falls 0.22 dB; each 0.1 dB of balance at fast_hot costs 0.015 dB of NF there, where 0.06 dB is left |
+| B3 | B2's law at (9.6 + 1.19 code), and the same at four times the current into a four-finger MDCN | -0.16, +0.17, -0.30, -0.64 dB, NF 5.48 dB at fast_hot; sigma 0.30 dB, and 0.134 dB with the larger diode | every row met with the first, but fast_hot stays 0.34 dB outside the budget and sigma is unchanged; the second meets 3 sigma (0.40 dB) but start-up takes 7.3 us and trim_step_up reads 0.936 |
+
+The spread is in gm/I over process and temperature rather than supply: at fast_hot M_CG is
+21 mV into triode and the CG path is weak, which the CS bias cannot make up without NF.
+
+Bleed sink headroom, stack margins and the NF crossing. The first two attempts are
+failure 15's lowered diode and E7 (failure 16). Any device on VB_CS needs about
+VB_CS - Vth, 0.32 V at slow_hot, of drain voltage, and the drawn M_BLD fixes the sink's
+drain at VB_BLD = 0.21 V there, so the sink must take its gate from elsewhere.
+
+| attempt | change | rf_schematic at slow_hot (fast_hot) | result |
+|---|---|---|---|
+| H1 | RBSK removed; a replica of one M_SRC unit with its drain near X, copied by a PMOS mirror into a 1 um-long NMOS diode that drives MBSK (40 um, 1 um) | sink +19 mV, R1 drop 0.56 V, M_CG -17 mV, 9.21 dB; fast_hot NF 5.61 dB, balance -1.77 dB | the NMOS mirror's diode sits at Vds = Vgs and MBSK at VB_BLD, and the short output resistance leaves the sink ratio at 0.93 to 1.11 over the corners |
+| H2 | H1's replica, its copy MNK held at VB_BLD by a small error amplifier driving the sink gate, MBSK a 2:1 copy of MNK at the same Vds, RV 83 um | sink +37 mV, R1 drop 0.50 V, M_CG +41 mV, M_SRC 0 mV, 9.34 dB (extracted 9.19 dB, NF 5.48 dB); fast_hot M_CG -7 mV; crossing ss, bcs, 85 C NF 5.58 dB | the sink is in saturation at every corner and crossing run, +0.40 dB at slow_hot; not kept: it adds a feedback loop that needs its own stability proof, a second DC solution with both sinks in triode appeared during sizing and is avoided only by an offset, NF at slow_hot keeps 0.02 dB, and the gain row still fails |
+
+At fast_hot the M_CG and M_BLD margins add to about 5 mV whatever the R1 drop, so no bias
+change gives both devices 50 mV there; at slow_hot M_SRC stays at 0 mV in every attempt.
 
 ## Where the cells differ from the plan
 
