@@ -53,7 +53,7 @@ with the estimated wire loads of spice/lentacal_core_est.spice (the rf_schematic
 "model" is the SystemVerilog model fitted at the corner from block runs of the extracted
 core (the model bench). Corners: tt; slow_cold (ss, 1.08 V, -20 C); slow_hot (ss, 1.08 V,
 85 C); fast_hot (ff, 1.32 V, 85 C), passives at their matching extremes. The schematic
-columns are from run S2, whose circuit S3 kept.
+columns are from the rf_schematic bench of the same run.
 
 | row (lentacal specification) | limit | extracted, tt | extracted, worst | schematic, tt | schematic, worst | model, tt | model, worst | state |
 |---|---|---|---|---|---|---|---|---|
@@ -74,9 +74,8 @@ columns are from run S2, whose circuit S3 kept.
 | I_core change, IREF 5 to 20 uA (project's own) | <= 1 % | | 0.0064 %, fast_hot | | | | | met |
 | DC drawn by each output from a 0.6 V mixer (project's own) | <= 100 uA | | 66 uA | | | | | met |
 
-The start-up, IREF, trim-step and output DC rows run on the schematic (their benches hold no
-RF path); they sit in the extracted columns above only because S3 ran them beside the
-extracted core. Trimmed codes on the extracted core: 14 at tt, 25 at slow_cold, 13 at
+The start-up, IREF, trim-step and output DC figures stand in the first two columns but come
+from the schematic, because their benches run the bias generator and no RF path. Trimmed codes on the extracted core: 14 at tt, 25 at slow_cold, 13 at
 slow_hot, 5 at fast_hot. The model's P1dB is -9.0 dBm at tt and -11.3 dBm at slow_cold
 (run M1, `make linearity`). `signoff run signoff/lentacal_core.toml` (run L1) passes DRC,
 LVS and the core's own row (capacitance at RFIN 687 fF at tt, at most 690 fF); the core is
@@ -84,6 +83,8 @@ LVS and the core's own row (capacitance at RFIN 687 fF at tt, at most 690 fF); t
 holds the stack at each corner, the capacitance budget, the crossings, the noise split, the
 model fit and each design failure; doc/design_review.rst holds the review findings and what
 guards each. What is not met is listed, with its reason, in signoff/pending.
+
+![layout of lentacal_core](doc/plots/lentacal_core_layout.png)
 
 ## Release
 
@@ -100,8 +101,6 @@ Gain). Their limits are locked, and a configuration cannot add an out_of_reach r
 a locked row, so they keep the release from passing. The plan's budgets that are not met
 (bleed sink headroom, stack margins, balance budget, crossings) are the project's own rows
 in signoff/pending and do not gate the release.
-
-![layout of lentacal_core](doc/plots/lentacal_core_layout.png)
 
 ## Using it
 

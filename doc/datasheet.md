@@ -101,13 +101,15 @@ Run S3: `signoff run signoff/lentacal.toml` (2026-12-24); the curves and the gam
 <!-- end of characteristics -->
 
 The gain row and the transient gain row are under the specification's 10 dB at every
-corner, and the stretch noise figure at tt is above 4 dB. Both are listed as unmet in
-signoff/pending, with the attempts made in doc/design-notes.md.
+corner and are listed as unmet in signoff/pending, with the attempts made in
+doc/design-notes.md. The stretch noise figure at tt is above 4 dB; a stretch row is
+printed and gates nothing.
 
 ## Typical curves
 
 Curves from run D1 (`make datasheet`) on the extracted core at the code that the trim procedure
-finds at each corner; the output-power curve is from the model (`make linearity`).
+finds at each corner. The balance histogram is from the 30 mismatch samples of run S3, and
+the output-power curve is from the model (run M1, `make linearity`).
 
 ![S11](plots/s11.png)
 
@@ -144,6 +146,9 @@ procedure (::trim::search), which takes a command that returns Re(Zin) at a give
 Every bench that needs a code runs it on the netlist that it is given, one short .ac run
 per trial code, as it would run on silicon against a measurement of Re(Zin):
 
+`signoff sim signoff/lentacal.toml rf --corner tt` runs it at one corner and prints the
+code and Re(Zin) found. The steps:
+
 1. Measure Re(Zin) at 2.44 GHz at the pad.
 2. Search the five bits from the MSB by successive approximation: a bit is kept when
    Re(Zin) at the trial code is still above the target of 46 ohm.
@@ -166,7 +171,7 @@ while a step of at most 1.2 ohm still lands inside 45 ohm.
 Errors are against the 46 ohm target (run S3, extracted core). The whole code range spans
 58.1 to 38.3 ohm at tt.
 
-The procedure stops with an error, and the amplifier must be treated as failed, when:
+The procedure stops with one of these errors, and no code is written:
 
 | message | cause |
 |---|---|

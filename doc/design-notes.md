@@ -251,6 +251,18 @@ Run M1: `make linearity` (2026-12-24, model fitted on the extracted core).
     reports as a resistor fed through the substrate; `80/32` in Tcl is integer division
     and drew M_SRC 64 um wide; via anchors at the wrong finger end opened every source.
     Each was mended in layout/lentacal_core.tcl.
+23. **IIP3 of the linearity sweep 3.4 dB high** (first `make linearity`). The small-signal
+    line took the sweep's gain column, which is the voltage gain from the pad, where the
+    power gain from the available input to the 300 ohm output was needed. Fix: the line
+    starts from pout - pin at the lowest level; the sweep test in tests/fit.test has unequal
+    voltage and power gains, so the old reading fails it.
+24. **The model in Icarus Verilog 13.** A string parameter given a concatenation stopped
+    elaboration with an internal error, `case` on a string compared wrongly at run time,
+    and unpacked array parameters are not supported. Fix: untyped string parameters, an
+    if-else chain on the keys and a string array variable for the key list.
+25. **The model stuck waiting.** The first measuring top waited for the model's `ready`
+    while the clock ran, so a model that never read its file hung the run. Fix: `ready` is
+    checked 1 ns after start and a missing one stops the run with a message.
 
 ## Gain
 
