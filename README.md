@@ -113,7 +113,7 @@ in signoff/pending and do not gate the release.
     make plots       # doc/plots/lentacal_core_layout.png
     make model       # the model's self-checking Icarus bench and its bad-file cases
     make linearity   # the model bench at the four corners, then the model from -50 to -5 dBm; table into doc/design-notes.md
-    make datasheet   # make linearity, the sweep and gamma benches, then doc/plots/*.png and the tables of doc/datasheet.md
+    make datasheet   # after make signoff: make linearity, the sweep and gamma benches, then doc/plots/*.png and the tables of doc/datasheet.md
 
 CI runs `bash .ci/run`, which checks the tools, prints signoff/pending and calls
 `make test`.
