@@ -2,11 +2,11 @@
 set devices {
   MSRC  sg13_lv_nmos {w 80 l 0.3  nf 32}   247   29.5
   MCG   sg13_lv_nmos {w 72 l 0.13 nf 36}   275   29.5
-  MBLD  sg13_lv_pmos {w 96 l 0.5  nf 16}   296   29.5
+  MBLD  sg13_lv_pmos {w 96 l 0.25 nf 16}   296   29.5
   MCSN  sg13_lv_nmos {w 48 l 0.13 nf 24}   248   10.5
   MCSP  sg13_lv_pmos {w 48 l 0.13 nf 24}   281   10.5
   RSRC  rppd         {w 16 l 3}            222   29.5
-  RBLD  rppd         {w 16 l 2.8}          318.5 29.5
+  RBLD  rppd         {w 16 l 4.2}          318.5 29.5
   RU    rppd         {w 2 l 1.5 nx 10}     343   29.5
   R3    rppd         {w 0.5 l 19}          392   35
   R4    rppd         {w 0.5 l 19}          330   10

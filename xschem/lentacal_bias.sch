@@ -456,9 +456,9 @@ N 3840 -60 3900 -60 {}
 N 3900 -60 4060 -60 {}
 N 4060 -60 4200 -60 {}
 C {lab_pin.sym} 3840 -60 0 0 {name=l73 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 3900 0 0 0 {name=RDBL w=1u l=2.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3900 0 0 0 {name=RDBL w=1u l=4.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 3900 -30 3900 -60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3880 90 0 0 {name=MDBL l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3880 90 0 0 {name=MDBL l=0.25u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3900 90 0 1 {name=l74 sig_type=std_logic lab=VDD}
 N 3900 30 3900 60 {}
 C {lab_wire.sym} 3900 60 0 0 {name=l75 sig_type=std_logic lab=DBS}
@@ -483,7 +483,7 @@ N 3900 260 3900 290 {}
 C {lab_wire.sym} 3900 290 0 0 {name=l78 sig_type=std_logic lab=BSKS}
 C {lab_pin.sym} 3900 350 0 1 {name=l79 sig_type=std_logic lab=VSS}
 T {~72 uA, one unit of MBLD
-with its 1u x 2.8u rppd} 3600 30 0 0 0.2 0.2 {}
+with its 1u x 4.2u rppd, at L 0.25u for headroom} 3600 30 0 0 0.2 0.2 {}
 T {0.5u x 104u, takes V_SG/RV, so R1 carries
 16 V_SG/RV (~0.34 mA at tt), less the
 bleed mirror's own error} 4080 190 0 0 0.2 0.2 {}

@@ -40,14 +40,15 @@ T {32 units of 0.5u x 3u, ~0.08 V degeneration} 520 130 0 0 0.2 0.2 {}
 N 400 -90 400 -140 {}
 N 400 -140 880 -140 {}
 N 880 -140 1000 -140 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -220 0 0 {name=MBLD l=0.5u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -220 0 0 {name=MBLD l=0.25u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 -220 0 1 {name=l8 sig_type=std_logic lab=VDD}
 N 400 -190 400 -140 {}
 N 300 -220 360 -220 {}
-C {sg13g2_pr/rppd.sym} 400 -310 0 0 {name=RBLD w=16u l=2.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -310 0 0 {name=RBLD w=16u l=4.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 400 -280 400 -250 {}
 C {lab_wire.sym} 400 -250 0 0 {name=l9 sig_type=std_logic lab=BLDS}
 C {lab_pin.sym} 400 -340 0 1 {name=l10 sig_type=std_logic lab=VDD}
 T {~1.15 mA, 16 units of the VB_BLD diode
-takes part of the cg current past R1} 520 -250 0 0 0.2 0.2 {}
-T {16 units of 1u x 2.8u, ~0.05 V, the diode's degeneration} 520 -340 0 0 0.2 0.2 {}
+takes part of the cg current past R1
+L 0.25u: a lower vdsat keeps M_CG saturated} 520 -250 0 0 0.2 0.2 {}
+T {16 units of 1u x 4.2u, ~0.08 V, the diode's degeneration} 520 -340 0 0 0.2 0.2 {}
