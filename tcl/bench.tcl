@@ -6,6 +6,9 @@ namespace eval ::bench {
     variable env_vars {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP}
     variable f0 2.44e9
     variable runs 0
+    variable header ""
+    variable tcorner ""
+    variable top ""
 }
 
 proc ::bench::setup {} {
@@ -30,16 +33,29 @@ proc ::bench::core_drawn {netlist} {
     return [regexp -nocase -line {^\s*\.subckt\s+lentacal_core\s} $text]
 }
 
+# the corner's header and temperature unless use_header set others;
+# the hand-written top unless use_top set another
+proc ::bench::use_header {path temp} {
+    variable header $path
+    variable tcorner $temp
+}
+proc ::bench::use_top {path} { variable top $path }
+
 proc ::bench::deck_text {title code sources control} {
     variable root
+    variable header
+    variable tcorner
+    variable top
+    set h [expr {$header ne "" ? $header : $::env(SIGNOFF_HEADER)}]
+    set t [expr {$tcorner ne "" ? $tcorner : $::env(SIGNOFF_TEMP)}]
     set lines [list "* $title" \
-        ".include \"$::env(SIGNOFF_HEADER)\"" \
+        ".include \"$h\"" \
         ".include \"$::env(SIGNOFF_NETLIST)\""]
     if {![core_drawn $::env(SIGNOFF_NETLIST)]} {
         lappend lines ".include \"$root/spice/lentacal_core_est.spice\""
     }
-    lappend lines ".include \"$root/spice/lentacal.spice\"" \
-        ".param code=$code tcorner=$::env(SIGNOFF_TEMP) vcm=0 iref=10u tiref=0 codealt=0 ton=0 toff=0" \
+    lappend lines ".include \"[expr {$top ne "" ? $top : "$root/spice/lentacal.spice"}]\"" \
+        ".param code=$code tcorner=$t vcm=0 iref=10u tiref=0 codealt=0 ton=0 toff=0" \
         ".include \"$root/benches/env.sp\"" \
         {*}$sources \
         ".control" "set num_threads=1" "set wr_vecnames" "set wr_singlescale" \
@@ -81,6 +97,34 @@ proc ::bench::trim {} {
     return [::trim::search ::bench::rezin_at -target $trim_target -lo 45.0 -hi 55.0]
 }
 
+# the corner's header at the test temperature and supply: the die's own
+# process and resistor models, trimmed as at production test
+variable ::bench::test_temp 27
+variable ::bench::test_vdd 1.2
+proc ::bench::test_header {header path} {
+    variable test_temp
+    variable test_vdd
+    if {![file isfile $header]} { error "header not found: $header" }
+    set f [open $header r]; set text [read $f]; close $f
+    set out {}
+    set seen {temp 0 vdd 0}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp -nocase {^\s*\.temp\s+\S+\s*$} $line]} {
+            set line ".temp $test_temp"
+            dict incr seen temp
+        } elseif {[regexp -nocase {^\s*\.param\s+vdd\s*=\s*\S+\s*$} $line]} {
+            set line ".param vdd=$test_vdd"
+            dict incr seen vdd
+        }
+        lappend out $line
+    }
+    dict for {what n} $seen {
+        if {$n != 1} { error "the header $header holds $n $what lines, not one" }
+    }
+    set f [open $path w]; puts $f [join $out \n]; close $f
+    return $path
+}
+
 # each name once in the log, as a finite number
 proc ::bench::read_tagged {log tag names} {
     if {![file isfile $log]} { error "log not found: $log" }
@@ -98,6 +142,102 @@ proc ::bench::read_tagged {log tag names} {
 
 proc ::bench::figure {name value} {
     puts [format "%s = %.6g" $name [::measure::num $value $name]]
+}
+
+# operating-point figures, echoed as "OPFIG name value"
+proc ::bench::op_lines {} {
+    set n {@n.xdut.xcore.xcg.xmcg.nsg13_lv_nmos}
+    set s {@n.xdut.xcore.xcg.xmsrc.nsg13_lv_nmos}
+    set b {@n.xdut.xcore.xcg.xmbld.nsg13_lv_pmos}
+    set cn {@n.xdut.xcore.xcs.xmcsn.nsg13_lv_nmos}
+    set cp {@n.xdut.xcore.xcs.xmcsp.nsg13_lv_pmos}
+    set k {@n.xdut.xbias.xmbsk.nsg13_lv_nmos}
+    set lets [list \
+        "gm_cg_ms = 1e3*(${n}\[gm\]+${n}\[gmb\])" \
+        "gm_cs_ms = 1e3*(${cn}\[gm\]+${cp}\[gm\])" \
+        "i_cg_ma = 1e3*${n}\[ids\]" \
+        "i_cs_ma = 1e3*${cn}\[ids\]" \
+        "i_bld_ma = 1e3*abs(${b}\[ids\])" \
+        "idd_ma = -1e3*i(vsup)" \
+        "v_x = v(xdut.xcore.x)" \
+        "v_cgd = v(xdut.xcore.cgd)" \
+        "v_csd = v(xdut.xcore.csd)" \
+        "vg_cg = v(xdut.vg_cg)" \
+        "vdd_minus_vg_cg = v(vdd)-v(xdut.vg_cg)" \
+        "r1_drop_v = v(vdd)-v(xdut.xcore.cgd)" \
+        "margin_cg_v = ${n}\[vds\]-${n}\[vdss\]" \
+        "margin_src_v = ${s}\[vds\]-${s}\[vdss\]" \
+        "margin_bld_v = abs(${b}\[vds\])-abs(${b}\[vdss\])" \
+        "margin_csn_v = ${cn}\[vds\]-${cn}\[vdss\]" \
+        "margin_csp_v = abs(${cp}\[vds\])-abs(${cp}\[vdss\])" \
+        "margin_bsk_v = ${k}\[vds\]-${k}\[vdss\]"]
+    set out {}
+    set ::bench::opnames {}
+    foreach l $lets {
+        set name [string trim [lindex [split $l =] 0]]
+        lappend ::bench::opnames $name
+        lappend out "let $l" "echo \"OPFIG $name \$&$name\""
+    }
+    return $out
+}
+
+# rf figures at a code: match, s11 over the band, gain, balance, noise
+proc ::bench::rf_figures {code} {
+    variable f0
+    set drawn [core_drawn $::env(SIGNOFF_NETLIST)]
+
+    # device probes only on the schematic, because extraction renumbers devices
+    set cg {onoise_n.xdut.xcore.xcg.xmcg.nsg13_lv_nmos}
+    set control [list "op"]
+    if {!$drawn} { lappend control {*}[op_lines] }
+    lappend control "ac lin 9 2.40e9 2.48e9" "let iin = -i(vsrc)" \
+        "wrdata rf_ac.txt v(rfin) v(ant) iin v(outp) v(outn)" \
+        "noise v(outp,outn) vsrc lin 1 $f0 $f0 1"
+    if {$drawn} {
+        lappend control "wrdata rf_noise_diff.txt inoise_spectrum onoise_spectrum"
+    } else {
+        lappend control "wrdata rf_noise_diff.txt inoise_spectrum onoise_spectrum $cg" \
+            "noise v(outp) vsrc lin 1 $f0 $f0 1" \
+            "wrdata rf_noise_p.txt onoise_spectrum $cg"
+    }
+    set dir [run rf_main [deck_text "lentacal rf bench at code $code" $code [ac_sources] $control]]
+
+    set ac [::measure::read_wrdata [file join $dir rf_ac.txt]]
+    set freqs [dict get $ac scale_values]
+    set i0 [lsearch -real -exact $freqs $f0]
+    if {$i0 < 0} { error "2.44 GHz is not among the .ac points: $freqs" }
+    set s11 {}
+    foreach va [::measure::vec $ac v(ant)] i [::measure::vec $ac iin] {
+        lappend s11 [::measure::s11_db [::measure::zin $va $i]]
+    }
+    set vin [lindex [::measure::vec $ac v(rfin)] $i0]
+    set iin [lindex [::measure::vec $ac iin] $i0]
+    set vp [lindex [::measure::vec $ac v(outp)] $i0]
+    set vn [lindex [::measure::vec $ac v(outn)] $i0]
+    set zin [::measure::zin $vin $iin]
+    set yin [::measure::cdiv {1 0} $zin]
+    set vdiff [list [expr {[lindex $vp 0] - [lindex $vn 0]}] [expr {[lindex $vp 1] - [lindex $vn 1]}]]
+    set bal [::measure::balance $vp $vn]
+    set nd [::measure::read_wrdata [file join $dir rf_noise_diff.txt]]
+    set nf [::measure::nf_db [lindex [::measure::vec $nd inoise_spectrum] 0] 50.0]
+
+    figure rezin_ohm [lindex $zin 0]
+    figure s11_max_db [::measure::worst_max $s11]
+    figure av_db [expr {20*log10([::measure::cabs $vdiff]/[::measure::cabs $vin])}]
+    figure bal_amp_db [dict get $bal amp_db]
+    figure bal_phase_deg [dict get $bal phase_deg]
+    figure nf_db $nf
+    figure c_rfin_ff [expr {[lindex $yin 1]/(2*$::measure::pi*$f0)*1e15}]
+    if {!$drawn} {
+        # cg noise at the difference against outp alone
+        set np [::measure::read_wrdata [file join $dir rf_noise_p.txt]]
+        set cg_diff [lindex [::measure::vec $nd $cg] 0]
+        set cg_p [lindex [::measure::vec $np $cg] 0]
+        figure cancel_db [expr {20*log10($cg_diff/$cg_p)}]
+        dict for {name value} [read_tagged [file join $dir rf_main.log] OPFIG $::bench::opnames] {
+            figure $name $value
+        }
+    }
 }
 
 package provide lentacal_bench 1.0

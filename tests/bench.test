@@ -98,5 +98,46 @@ test figure-format {a figure prints as name = number; a garbled value fails} -bo
     list [::bench::figure av_db 10.6129] [catch {::bench::figure av_db nan}]
 } -output "av_db = 10.6129\n" -result {{} 1}
 
+set corner_header "* slow_hot\n.lib /k/cornerMOSlv.lib mos_ss\n.lib /k/cornerRES.lib res_wcs\n.option seed=1 method=gear reltol=1e-4\n.temp 85\n.param vdd=1.08\n"
+
+test test-header-known {the test header keeps the corner's models and sets 27 C and 1.2 V} -body {
+    set path [::bench::test_header [write slow_hot.spice $corner_header] [file join $tmpdir test.spice]]
+    set f [open $path r]; set text [read $f]; close $f
+    list [regexp -line {^\.temp 27$} $text] [regexp -line {^\.param vdd=1.2$} $text] \
+        [regexp -line {^\.lib /k/cornerMOSlv.lib mos_ss$} $text] [regexp -line {^\.lib /k/cornerRES.lib res_wcs$} $text] \
+        [regexp {85|1\.08} $text]
+} -result {1 1 1 1 0}
+
+test test-header-cold {a negative corner temperature and a high supply are replaced too} -body {
+    set path [::bench::test_header [write cold.spice ".lib /k/cornerMOSlv.lib mos_ff\n.TEMP -20\n.param vdd = 1.32\n"] [file join $tmpdir test2.spice]]
+    set f [open $path r]; set text [read $f]; close $f
+    list [regexp -line {^\.temp 27$} $text] [regexp -line {^\.param vdd=1.2$} $text] [regexp {\-20|1\.32} $text]
+} -result {1 1 0}
+
+test test-header-no-temp {a header without its temperature fails} -body {
+    ::bench::test_header [write notemp.spice ".lib /k/cornerMOSlv.lib mos_ss\n.param vdd=1.08\n"] [file join $tmpdir t3.spice]
+} -returnCodes error -match glob -result {*0 temp lines*}
+
+test test-header-two-supplies {a header with two supply lines fails} -body {
+    ::bench::test_header [write twovdd.spice ".temp 85\n.param vdd=1.08\n.param vdd=1.2\n"] [file join $tmpdir t4.spice]
+} -returnCodes error -match glob -result {*2 vdd lines*}
+
+test test-header-missing {a missing header fails} -body {
+    ::bench::test_header [file join $tmpdir none.spice] [file join $tmpdir t5.spice]
+} -returnCodes error -match glob -result {header not found*}
+
+test deck-text-header {use_header puts another header and temperature in the deck, and "" restores the corner's} -setup {
+    set env(SIGNOFF_HEADER) /h/corner.spice
+    set env(SIGNOFF_NETLIST) [write cells2.spice ".subckt lentacal_cg VDD VSS RFIN X CGD VG_CG VB_CS VB_BLD\n.ends\n"]
+    set env(SIGNOFF_TEMP) 85
+} -body {
+    ::bench::use_header /h/test.spice 27
+    set a [::bench::deck_text "t" 19 {} {"op"}]
+    ::bench::use_header "" ""
+    set b [::bench::deck_text "t" 19 {} {"op"}]
+    list [regexp {/h/test.spice} $a] [regexp {tcorner=27 } $a] [regexp {/h/corner.spice} $a] \
+        [regexp {/h/corner.spice} $b] [regexp {tcorner=85 } $b]
+} -result {1 1 0 1 1}
+
 file delete -force $tmpdir
 cleanupTests
