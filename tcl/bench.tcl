@@ -181,8 +181,9 @@ proc ::bench::op_lines {} {
     return $out
 }
 
-# rf figures at a code: match, s11 over the band, gain, balance, noise
-proc ::bench::rf_figures {code} {
+# rf figures at a code: match, s11 over the band, gain, balance, noise;
+# printed unless quiet, and returned as a dict
+proc ::bench::rf_figures {code {quiet 0}} {
     variable f0
     set drawn [core_drawn $::env(SIGNOFF_NETLIST)]
 
@@ -221,23 +222,28 @@ proc ::bench::rf_figures {code} {
     set nd [::measure::read_wrdata [file join $dir rf_noise_diff.txt]]
     set nf [::measure::nf_db [lindex [::measure::vec $nd inoise_spectrum] 0] 50.0]
 
-    figure rezin_ohm [lindex $zin 0]
-    figure s11_max_db [::measure::worst_max $s11]
-    figure av_db [expr {20*log10([::measure::cabs $vdiff]/[::measure::cabs $vin])}]
-    figure bal_amp_db [dict get $bal amp_db]
-    figure bal_phase_deg [dict get $bal phase_deg]
-    figure nf_db $nf
-    figure c_rfin_ff [expr {[lindex $yin 1]/(2*$::measure::pi*$f0)*1e15}]
+    set out [dict create]
+    dict set out rezin_ohm [lindex $zin 0]
+    dict set out s11_max_db [::measure::worst_max $s11]
+    dict set out av_db [expr {20*log10([::measure::cabs $vdiff]/[::measure::cabs $vin])}]
+    dict set out bal_amp_db [dict get $bal amp_db]
+    dict set out bal_phase_deg [dict get $bal phase_deg]
+    dict set out nf_db $nf
+    dict set out c_rfin_ff [expr {[lindex $yin 1]/(2*$::measure::pi*$f0)*1e15}]
     if {!$drawn} {
         # cg noise at the difference against outp alone
         set np [::measure::read_wrdata [file join $dir rf_noise_p.txt]]
         set cg_diff [lindex [::measure::vec $nd $cg] 0]
         set cg_p [lindex [::measure::vec $np $cg] 0]
-        figure cancel_db [expr {20*log10($cg_diff/$cg_p)}]
+        dict set out cancel_db [expr {20*log10($cg_diff/$cg_p)}]
         dict for {name value} [read_tagged [file join $dir rf_main.log] OPFIG $::bench::opnames] {
-            figure $name $value
+            dict set out $name $value
         }
     }
+    if {!$quiet} {
+        dict for {name value} $out { figure $name $value }
+    }
+    return $out
 }
 
 package provide lentacal_bench 1.0

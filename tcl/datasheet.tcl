@@ -122,6 +122,7 @@ proc ::datasheet::scratch_config {} {
     set config [slurp [file join $root signoff lentacal.toml]]
     regsub -all {\n\[\[fault\]\]\n(?:[a-z]+ = [^\n]*\n)+} $config "\n" config
     append config "\n\[\[bench\]\]\nname = \"sweep\"\ncommand = \"tclsh benches/sweep.tcl\"\ncell = \[\"lentacal_bias\", \"lentacal_core\"\]\n"
+    append config "\n\[\[bench\]\]\nname = \"window\"\ncommand = \"tclsh benches/window.tcl\"\ncell = \[\"lentacal_bias\", \"lentacal_core\"\]\n"
     append config "\n\[\[bench\]\]\nname = \"gamma\"\ndeck = \"benches/gamma.sp\"\n"
     spit [file join $out lentacal.toml] $config
     return build/datasheet/lentacal.toml
