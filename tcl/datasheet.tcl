@@ -124,6 +124,7 @@ proc ::datasheet::scratch_config {} {
     append config "\n\[\[bench\]\]\nname = \"sweep\"\ncommand = \"tclsh benches/sweep.tcl\"\ncell = \[\"lentacal_bias\", \"lentacal_core\"\]\n"
     append config "\n\[\[bench\]\]\nname = \"window\"\ncommand = \"tclsh benches/window.tcl\"\ncell = \[\"lentacal_bias\", \"lentacal_core\"\]\n"
     append config "\n\[\[bench\]\]\nname = \"gamma\"\ndeck = \"benches/gamma.sp\"\n"
+    append config "\n\[\[bench\]\]\nname = \"resistors\"\ndeck = \"benches/resistors.sp\"\n"
     spit [file join $out lentacal.toml] $config
     return build/datasheet/lentacal.toml
 }
