@@ -4,6 +4,9 @@ namespace eval ::wires {
     # high-end corner of the kit's magic extraction rules: ohm per square, ohm per cut
     variable sheet {metal1 0.135 metal2 0.103 metal3 0.103 metal4 0.103 metal5 0.103 metal6 0.021 metal7 0.0145}
     variable cut {1 20.0 2 20.0 3 20.0 4 20.0 5 4.0 6 2.2}
+    # magic's cut arrays, um: border, size, space, and the space from a 1.43 um side up
+    variable array {1 {0.005 0.19 0.22 0.29} 2 {0.005 0.19 0.22 0.29} 3 {0.005 0.19 0.22 0.29}
+        4 {0.005 0.19 0.22 0.29} 5 {0.1 0.42 0.42 0.42} 6 {0.5 0.9 1.06 1.06}}
 }
 
 # the bias_lines dict of a layout data file, read without running magic
@@ -26,7 +29,8 @@ proc ::wires::read_lines {path} {
 
 # series resistance of one net's pieces:
 #   {LAYER WIDTH x1 y1 x2 y2 ...} a wire along the points, um
-#   {via FROM TO x y ?CUTS?} a stack of vias from metal FROM to metal TO
+#   {via FROM TO x y ?SIDE?} a stack of square vias from metal FROM to metal
+#   TO, SIDE um wide, one cut a level when SIDE is not given
 proc ::wires::resistance {pieces} {
     variable sheet
     variable cut
@@ -35,17 +39,15 @@ proc ::wires::resistance {pieces} {
     foreach piece $pieces {
         set kind [lindex $piece 0]
         if {$kind eq "via"} {
-            if {[llength $piece] ni {5 6}} { error "a via is {via FROM TO x y ?CUTS?}: $piece" }
-            lassign $piece - from to x y cuts
-            if {$cuts eq ""} { set cuts 1 }
-            foreach v [list $from $to $x $y $cuts] { Num $v $piece }
-            if {!([string is integer -strict $from] && [string is integer -strict $to] && $from < $to
-                  && [string is integer -strict $cuts] && $cuts >= 1)} {
-                error "a via stack runs up from one metal to a higher one with one cut or more: $piece"
+            if {[llength $piece] ni {5 6}} { error "a via is {via FROM TO x y ?SIDE?}: $piece" }
+            lassign $piece - from to x y side
+            foreach v [list $from $to $x $y {*}$side] { Num $v $piece }
+            if {!([string is integer -strict $from] && [string is integer -strict $to] && $from < $to)} {
+                error "a via stack runs up from one metal to a higher one: $piece"
             }
             for {set k $from} {$k < $to} {incr k} {
                 if {![dict exists $cut $k]} { error "no via above metal$k: $piece" }
-                set r [expr {$r + [dict get $cut $k]/$cuts}]
+                set r [expr {$r + [dict get $cut $k]/[Cuts $k $side $piece]}]
             }
             continue
         }
@@ -91,6 +93,17 @@ proc ::wires::split_top {text resistances} {
     }
     if {$found != 1} { error "the top holds $found lentacal_bias instances, not one" }
     return [join $out \n]
+}
+
+# cuts in a square via of side um on level k, as magic writes them
+proc ::wires::Cuts {k side piece} {
+    variable array
+    if {$side eq ""} { return 1 }
+    lassign [dict get $array $k] border size space large
+    if {$side >= 1.43} { set space $large }
+    set n [expr {int(floor(($side - 2*$border + $space)/($size + $space) + 1e-9))}]
+    if {$n < 1} { error "a via side of $side um holds no cut on level $k: $piece" }
+    return [expr {$n*$n}]
 }
 
 proc ::wires::Num {x what} {

@@ -30,9 +30,17 @@ test polyline-and-layers {an l-shaped wire adds its legs; topmetal2 is 0.0145 oh
 
 test via-stacks {a stack adds each level's cut resistance, divided by the cuts} -body {
     list [near [::wires::resistance {{via 2 4 0 0}}] 40.0] \
-        [near [::wires::resistance {{via 2 4 0 0 4}}] 10.0] \
         [near [::wires::resistance {{via 4 7 0 0}}] [expr {20.0 + 4.0 + 2.2}]]
-} -result {1 1 1}
+} -result {1 1}
+
+test via-arrays {a 0.62 um via holds 2 x 2 cuts, a 3 um one 6 x 6 on via2 to via4, 3 x 3 on topvia1 and one on topvia2} -body {
+    list [near [::wires::resistance {{via 2 3 0 0 0.62}}] 5.0] \
+        [near [::wires::resistance {{via 2 4 0 0 3}}] [expr {2*20.0/36}]] \
+        [near [::wires::resistance {{via 5 6 0 0 3}}] [expr {4.0/9}]] \
+        [near [::wires::resistance {{via 6 7 0 0 3}}] 2.2] \
+        [near [::wires::resistance {{via 2 3 0 0 1.0}}] [expr {20.0/4}]] \
+        [near [::wires::resistance {{via 2 3 0 0 1.43}}] [expr {20.0/9}]]
+} -result {1 1 1 1 1 1}
 
 test bad-pieces {garbled, empty or impossible pieces fail} -body {
     set out {}
@@ -44,13 +52,15 @@ test bad-pieces {garbled, empty or impossible pieces fail} -body {
         {{metal4 0.4 0 0 x 0}}
         {{via 4 2 0 0}}
         {{via 2 8 0 0}}
-        {{via 2 4 0 0 0}}
+        {{via 2 4 0 0 0.1}}
+        {{via 6 7 0 0 1.5}}
+        {{via 2 4 0 0 x}}
         {{via 2 4 0}}
     } {
         lappend out [catch {::wires::resistance $pieces}]
     }
     set out
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 test read-lines {the data file is read as data; each net keeps its pieces} -body {
     set lines [::wires::read_lines [write lines.tcl "set bias_lines {\n  VB_CS {{metal4 0.4 0 0 10 0}}\n  VG_CG {{metal7 2 0 0 0 5} {via 2 7 0 5}}\n}\n"]]
