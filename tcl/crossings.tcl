@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] document.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build crossings]
 set notes [file join $root doc design-notes.md]
-set benches {rf_schematic startup outdc bias}
+set benches {rf_schematic rf_held startup outdc bias}
 
 # name process vdd temp passives
 set crossings {
@@ -50,11 +50,11 @@ if {![file isfile $csv]} { error "no values.csv from the crossings run: $csv" }
 set figures {
     rf_schematic.code rf_schematic.av_db rf_schematic.nf_db rf_schematic.bal_amp_db rf_schematic.rezin_ohm rf_schematic.margin_cg_v rf_schematic.margin_src_v
     rf_schematic.margin_bld_v rf_schematic.margin_csn_v rf_schematic.margin_bsk_v bias.iref_shift_pct startup.settle_us
-    outdc.iout_p_ua
+    outdc.iout_p_ua rf_held.held_code rf_held.rezin_ohm rf_held.nf_db rf_held.bal_amp_db
 }
 set got [dict create]
 foreach line [split $log \n] {
-    if {![regexp {^(rf_schematic|startup|outdc|bias) (\S+?)(?: [^:]*)?: (.*)$} $line -> bench corner rest]} continue
+    if {![regexp {^(rf_schematic|rf_held|startup|outdc|bias) (\S+?)(?: [^:]*)?: (.*)$} $line -> bench corner rest]} continue
     foreach pair [split $rest ,] {
         if {[regexp {^\s*(\S+)=(\S+)\s*$} $pair -> k v]} {
             set key $corner,$bench.$k
@@ -69,7 +69,7 @@ foreach line [split $log \n] {
         }
     }
 }
-set table "| crossing | [join [lmap f $figures {lindex [split $f .] 1}] { | }] |\n"
+set table "| crossing | [join [lmap f $figures {string map {rf_held.held_code held_code rf_held. held_} [expr {[string match rf_held.* $f] ? $f : [lindex [split $f .] 1]}]}] { | }] |\n"
 append table "|---|[string repeat ---| [llength $figures]]\n"
 foreach {name process vdd temp passives} $crossings {
     set row "| $name ($process, $vdd V, $temp C, $passives) |"
@@ -87,6 +87,6 @@ foreach {name process vdd temp passives} $crossings {
 }
 
 # table into the design notes
-set stamp "Run X1: `make crossings` ([clock format [clock seconds] -format %Y-%m-%d -gmt 1], schematic, exit $rc)."
+set stamp "Run X2: `make crossings` ([clock format [clock seconds] -format %Y-%m-%d -gmt 1], schematic, exit $rc)."
 document_replace $notes "<!-- crossings table: written by tcl/crossings.tcl -->" "<!-- end of crossings table -->" "$stamp\n\n$table"
 puts $table
