@@ -17,20 +17,26 @@ set devices {
 set mims {
   CDEC1 75  -5     42
   CDEC2 75  72.2   42
-  CDEC3 75 149.4   42
   CIN   75 231.6   42
   CA    58 312.8   42
   CR2A  75 373     42
-  CDEC4 75 450.2   42
-  CDEC5 75  -5   -78.2
-  CDEC6 75  72.2 -78.2
-  CDEC7 75 149.4 -78.2
+  CDEC3 75 450.2   42
+  CDEC4 75  -5   -78.2
+  CDEC5 75  72.2 -78.2
+  CDEC6 75 149.4 -78.2
   CCN   32 231.6 -35.2
   CCP   32 265.8 -35.2
   CB    58 312.8 -61.2
   CR2B  75 373   -78.2
-  CDEC8 75 450.2 -78.2
+  CDEC7 75 450.2 -78.2
 }
+# gate decoupling, w l and lower-left x y: 2.7 pf each, in the place of a ninth supply mim
+set dmims {
+  CDG 23.5 75 149.4  42
+  CDB 23.5 75 175.15 42
+  CDS 23.5 75 200.9  42
+}
+source [file join [file dirname [file normalize [info script]]] bias_lines.tcl]
 set x0 -5
 set width 526.4
 set ybot 1
@@ -105,6 +111,13 @@ foreach {name side x y} $mims {
   identify $name
   set mim($name) [list [expr {$x+$h}] [expr {$y+$h}] $h]
 }
+foreach {name w l x y} $dmims {
+  set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+  box 0 0 0 0
+  getcell $cell child 0 0 parent [expr {$x+$w/2.+0.6}]um [expr {$y+$l/2.+0.6}]um
+  identify $name
+  set mim($name) [list [expr {$x+0.6}] [expr {$y+0.6}] [expr {$x+$w+0.6}] [expr {$y+$l+0.6}]]
+}
 
 # mos geometry: column k, gate row, guard ring row, outer guard x
 proc col {name k} {
@@ -158,6 +171,22 @@ proc hvia {x y} {
   rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
 proc top {x y} {stack $x $y 6 7}
+# via regions over x1..x2, y1..y2 from metal<from> to metal<to>, each metal around them
+proc vias {from to x1 y1 x2 y2} {
+  for {set k $from} {$k < $to} {incr k} {
+    set e [dict get $::venc $k]
+    rect metal$k [expr {$x1-$e}] [expr {$y1-$e}] [expr {$x2+$e}] [expr {$y2+$e}]
+    rect metal[expr {$k+1}] [expr {$x1-$e}] [expr {$y1-$e}] [expr {$x2+$e}] [expr {$y2+$e}]
+    rect via$k $x1 $y1 $x2 $y2
+  }
+}
+# a square stack of side s, at least the kit's smallest
+proc vstack {from to x y s} {
+  for {set k $from} {$k < $to} {incr k} {
+    set a [expr {max($s, [dict get $::vsize $k])/2.}]
+    vias $k [expr {$k+1}] [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
+  }
+}
 
 # rails vss, vdd and vss, the vss rails joined at both ends
 foreach yc [list $ybot $ymid $ytop] {
@@ -206,24 +235,38 @@ wire metal2 0.4 218 [hy RSRC 1] 218 $ytop
 rtie RSRC 1 $ytop 0
 tie MSRC 1 $ytop
 
-# gates vb_cs, vg_cg and vb_bld on metal4 to the left edge
-set gy [gatebar MSRC 1 234]
-wire metal2 0.3 234 $gy 234 33
-stack 234 33 2 4
-wire metal4 0.4 [expr {$x0+0.2}] 33 234 33
-pin VB_CS metal4 [expr {$x0+0.3}] 33
-set gy [gatebar MCG 1 264]
-wire metal2 0.3 264 $gy 264 36
-stack 264 36 2 4
-wire metal4 0.4 [expr {$x0+0.2}] 36 264 36
-pin VG_CG metal4 [expr {$x0+0.3}] 36
+# gates vb_cs, vg_cg and vb_bld, lines stacked on metal4, metal5 and topmetal1 to the left edge
+gatebar MSRC 1 234
+gatebar MCG 1 264
+gatebar MBLD 1 305.5
 tie MCG 1 $ytop
-set gy [gatebar MBLD 1 305.5]
-wire metal2 0.3 305.5 $gy 305.5 34.5
-stack 305.5 34.5 2 4
-wire metal4 0.4 [expr {$x0+0.2}] 34.5 305.5 34.5
-pin VB_BLD metal4 [expr {$x0+0.3}] 34.5
 tie MBLD -1 $ymid
+foreach {net items} $bias_lines {
+  foreach item $items {
+    if {[lindex $item 0] eq "via"} {vstack {*}[lrange $item 1 end]} else {wire {*}$item}
+  }
+  lassign [lindex $items 0] layer w x y
+  pin $net $layer [expr {$x0+0.3}] $y
+}
+
+# gate decoupling taps: cdg top plate to the vg_cg line, cds top plate to the vb_cs line,
+# cdb bottom plate to the vb_bld line; cdg and cds bottom plates to vss, cdb top plate to vdd
+foreach {name k} {CDG 5 CDS 4} {
+  lassign $mim($name) x1 y1 x2 y2
+  rect metal6 [expr {$x1+2}] 38.2 [expr {$x1+10}] [expr {$y1+0.5}]
+  vias 5 6 [expr {$x1+2.5}] 38.7 [expr {$x1+9.5}] 40.16
+  if {$k < 5} {vias $k 5 [expr {$x1+2.5}] 38.7 [expr {$x1+9.5}] 40.16}
+  rect metal$k [expr {$x1+2}] 34 [expr {$x1+10}] 38.7
+  rect metal5 [expr {$x2-10}] 38.2 [expr {$x2-2}] [expr {$y1-0.3}]
+  vias 2 5 [expr {$x2-9.5}] 38.3 [expr {$x2-2.5}] 39.7
+}
+lassign $mim(CDB) x1 y1 x2 y2
+rect metal5 [expr {$x1+2}] 38.2 [expr {$x1+10}] [expr {$y1-0.3}]
+vias 5 6 [expr {$x1+2.5}] 38.7 [expr {$x1+9.5}] 40.16
+rect metal6 [expr {$x1+2}] 34 [expr {$x1+10}] 38.7
+vias 6 7 [expr {$x2-9.86}] 45 [expr {$x2-2}] 48.86
+rect metal7 [expr {$x2-10}] 19 [expr {$x2-2}] 48.86
+vias 2 7 [expr {$x2-10}] 19.05 [expr {$x2-2}] 20.95
 
 # bleed source to rbld, rbld to vdd
 set y [sdbar MBLD 0 -1 310.5]
@@ -344,7 +387,7 @@ wire metal3 0.4 {*}[head RFP 1] [hx RFP 1] $ys
 rtie RFP -1 $ybot 0
 
 # decap and cr2 bottom plates to vss, decap top plates to vdd
-foreach {name dx} {CDEC1 0 CDEC2 0 CDEC3 0 CDEC4 0 CDEC5 0 CDEC6 0 CDEC7 0 CDEC8 0 CR2A 20 CR2B 20} {
+foreach {name dx} {CDEC1 0 CDEC2 0 CDEC3 0 CDEC4 0 CDEC5 0 CDEC6 0 CDEC7 0 CR2A 20 CR2B 20} {
   lassign $mim($name) x y h
   set x [expr {$x + $dx}]
   set ye [expr {$y > 0 ? $y - $h + 0.3 : $y + $h - 0.3}]
@@ -352,7 +395,7 @@ foreach {name dx} {CDEC1 0 CDEC2 0 CDEC3 0 CDEC4 0 CDEC5 0 CDEC6 0 CDEC7 0 CDEC8
   wire metal5 2 $x $ye $x $yr
   stack $x $yr 2 5
 }
-foreach name {CDEC1 CDEC2 CDEC3 CDEC4 CDEC5 CDEC6 CDEC7 CDEC8} {
+foreach name {CDEC1 CDEC2 CDEC3 CDEC4 CDEC5 CDEC6 CDEC7} {
   lassign $mim($name) x y h
   set ye [expr {$y > 0 ? $y - $h + 4 : $y + $h - 4}]
   set x [expr {$x - 20}]

@@ -52,3 +52,15 @@ T {~1.15 mA, 16 units of the VB_BLD diode
 takes part of the cg current past R1
 L 0.25u: a lower vdsat keeps M_CG saturated} 520 -250 0 0 0.2 0.2 {}
 T {16 units of 1u x 4.2u, ~0.08 V, the diode's degeneration} 520 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -300 0 0 {name=CDG model=cap_cmim w=23.5u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -330 0 0 {name=l11 sig_type=std_logic lab=VG_CG}
+C {lab_pin.sym} 1200 -270 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1320 -300 0 0 {name=CDS model=cap_cmim w=23.5u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 -330 0 0 {name=l13 sig_type=std_logic lab=VB_CS}
+C {lab_pin.sym} 1320 -270 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1440 -300 0 0 {name=CDB model=cap_cmim w=23.5u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 -330 0 0 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1440 -270 0 0 {name=l16 sig_type=std_logic lab=VB_BLD}
+T {2.7 pF each, 23.5 x 75 um, beside the gate bars
+the rf gates' ac ground, so the lines to the bias carry none
+vb_bld to vdd, as the bleed's source and the bias's own cap} 1180 -440 0 0 0.2 0.2 {}

@@ -72,10 +72,7 @@ N 1000 -350 1000 -320 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 -380 0 0 {name=CDEC2 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
 N 1120 -410 1120 -440 {}
 N 1120 -350 1120 -320 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 -380 0 0 {name=CDEC3 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
-N 1240 -410 1240 -440 {}
-N 1240 -350 1240 -320 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 -380 0 0 {name=CDEC4 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 -380 0 0 {name=CDEC3 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
 N 1360 -410 1360 -440 {}
 N 1360 -350 1360 -320 {}
 N 940 -440 1000 -440 {}
@@ -86,26 +83,27 @@ N 940 -320 1000 -320 {}
 N 1000 -320 1120 -320 {}
 N 1120 -320 1240 -320 {}
 N 1240 -320 1360 -320 {}
-C {sg13g2_pr/cap_cmim.sym} 1480 -380 0 0 {name=CDEC5 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1480 -380 0 0 {name=CDEC4 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
 N 1480 -410 1480 -440 {}
 N 1480 -350 1480 -320 {}
 N 1360 -440 1480 -440 {}
 N 1360 -320 1480 -320 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -380 0 0 {name=CDEC6 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -380 0 0 {name=CDEC5 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
 N 1600 -410 1600 -440 {}
 N 1600 -350 1600 -320 {}
 N 1480 -440 1600 -440 {}
 N 1480 -320 1600 -320 {}
-C {sg13g2_pr/cap_cmim.sym} 1720 -380 0 0 {name=CDEC7 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1720 -380 0 0 {name=CDEC6 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
 N 1720 -410 1720 -440 {}
 N 1720 -350 1720 -320 {}
 N 1600 -440 1720 -440 {}
 N 1600 -320 1720 -320 {}
-C {sg13g2_pr/cap_cmim.sym} 1840 -380 0 0 {name=CDEC8 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1840 -380 0 0 {name=CDEC7 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
 N 1840 -410 1840 -440 {}
 N 1840 -350 1840 -320 {}
 N 1720 -440 1840 -440 {}
 N 1720 -320 1840 -320 {}
 C {lab_pin.sym} 940 -440 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 -320 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {supply decoupling, 8 x 8.4 pF, each mim at the 75 x 75 um limit} 980 -520 0 0 0.2 0.2 {}
+T {supply decoupling, 7 x 8.4 pF = 59 pF, the plan's floor 50 pF
+each mim at the 75 x 75 um limit} 980 -520 0 0 0.2 0.2 {}
