@@ -187,6 +187,12 @@ proc vstack {from to x y s} {
     vias $k [expr {$k+1}] [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
   }
 }
+# via row along the head s of a resistor, metal1 to metal<to>
+proc hrow {name s to {k 0}} {
+  lassign [head $name $s $k] x y
+  set h [expr {[lindex $::dev($name) 2]/2. - 0.4}]
+  vias 1 $to [expr {$x-$h}] [expr {$y-0.1}] [expr {$x+$h}] [expr {$y+0.1}]
+}
 
 # rails vss, vdd and vss, the vss rails joined at both ends
 foreach yc [list $ybot $ymid $ytop] {
@@ -227,11 +233,10 @@ top $xd -6
 
 # msrc source to rsrc, rsrc to vss
 set y [sdbar MSRC 0 1 226]
-wire metal3 0.4 226 $y 226 [hy RSRC -1]
-hvia 226 [hy RSRC -1]
-stack 226 [hy RSRC -1] 2 3
-hvia 218 [hy RSRC 1]
-wire metal2 0.4 218 [hy RSRC 1] 218 $ytop
+hrow RSRC -1 3
+rect metal3 225.5 [expr {[hy RSRC -1] - 0.2}] 229.5 [expr {$y + 0.37}]
+hrow RSRC 1 2
+rect metal2 214.8 [expr {[hy RSRC 1] - 0.2}] 229.2 [expr {$ytop - 0.5}]
 rtie RSRC 1 $ytop 0
 tie MSRC 1 $ytop
 
@@ -250,31 +255,29 @@ foreach {net items} $bias_lines {
 }
 
 # gate decoupling taps: cdg top plate to the vg_cg line, cds top plate to the vb_cs line,
-# cdb bottom plate to the vb_bld line; cdg and cds bottom plates to vss, cdb top plate to vdd
+# cdb bottom plate to the vb_bld line; cdg and cds bottom plates to vss, cdb top plate to the vdd bus
 foreach {name k} {CDG 5 CDS 4} {
   lassign $mim($name) x1 y1 x2 y2
-  rect metal6 [expr {$x1+2}] 38.2 [expr {$x1+10}] [expr {$y1+0.5}]
-  vias 5 6 [expr {$x1+2.5}] 38.7 [expr {$x1+9.5}] 40.16
-  if {$k < 5} {vias $k 5 [expr {$x1+2.5}] 38.7 [expr {$x1+9.5}] 40.16}
+  rect metal6 [expr {$x1+2}] 37.7 [expr {$x1+10}] [expr {$y1+0.5}]
+  vias $k 6 [expr {$x1+2.5}] 38.2 [expr {$x1+9.5}] 41.2
   rect metal$k [expr {$x1+2}] 34 [expr {$x1+10}] 38.7
-  rect metal5 [expr {$x2-10}] 38.2 [expr {$x2-2}] [expr {$y1-0.3}]
-  vias 2 5 [expr {$x2-9.5}] 38.3 [expr {$x2-2.5}] 39.7
+  rect metal5 [expr {$x2-10.5}] 37.8 [expr {$x2-1.5}] [expr {$y1-0.3}]
+  vias 2 5 [expr {$x2-10}] 38 [expr {$x2-2}] 41.5
 }
 lassign $mim(CDB) x1 y1 x2 y2
-rect metal5 [expr {$x1+2}] 38.2 [expr {$x1+10}] [expr {$y1-0.3}]
-vias 5 6 [expr {$x1+2.5}] 38.7 [expr {$x1+9.5}] 40.16
-rect metal6 [expr {$x1+2}] 34 [expr {$x1+10}] 38.7
+rect metal5 [expr {$x1+2}] 36.5 [expr {$x1+10}] [expr {$y1-0.3}]
+vias 5 6 [expr {$x1+2.5}] 36.95 [expr {$x1+9.5}] 40.6
+rect metal6 [expr {$x1+2}] 34 [expr {$x1+10}] 37
 vias 6 7 [expr {$x2-9.86}] 45 [expr {$x2-2}] 48.86
-rect metal7 [expr {$x2-10}] 19 [expr {$x2-2}] 48.86
-vias 2 7 [expr {$x2-10}] 19.05 [expr {$x2-2}] 20.95
+rect metal7 [expr {$x2-10}] 20 [expr {$x2-2}] 48.86
 
-# bleed source to rbld, rbld to vdd
-set y [sdbar MBLD 0 -1 310.5]
-hvia 310.5 [hy RBLD -1]
-stack 310.5 [hy RBLD -1] 2 3
-wire metal3 0.4 310.5 [hy RBLD -1] 310.5 $y
-hvia 326.5 [hy RBLD 1]
-wire metal2 0.4 326.5 [hy RBLD 1] 326.5 $ymid
+# bleed source to rbld top, rbld bottom to vdd
+set y [sdbar MBLD 0 -1 312]
+hrow RBLD 1 2
+rect metal2 308.2 [expr {$y - 0.3}] 311.8 [expr {[hy RBLD 1] + 0.2}]
+vias 2 3 308.4 [expr {$y - 0.2}] 311.6 [expr {$y + 0.2}]
+hrow RBLD -1 2
+rect metal2 310.9 [expr {$ymid - 0.5}] 326.1 [expr {[hy RBLD -1] + 0.2}]
 rtie RBLD 1 $ytop 0
 
 # r1 (a), r2 (b) and dummies (d) in one array, units 0 to 9 as d a a a b a a a d d
@@ -282,8 +285,8 @@ foreach k {0 8 9} {
   foreach s {1 -1} {strap [hx RU $s $k] [hy RU $s $k] [expr {[hy RU $s $k] + $s*1.0}]}
 }
 rtie RU 1 $ytop -10
-hvia [hx RU -1 1] [hy RU -1 1]
-wire metal2 0.4 [hx RU -1 1] [hy RU -1 1] [hx RU -1 1] $ymid
+hrow RU -1 2 1
+wire metal2 1 [hx RU -1 1] [hy RU -1 1] [hx RU -1 1] $ymid
 wire metal1 0.3 [hx RU 1 1] [hy RU 1 1] [hx RU 1 2] [hy RU 1 2]
 wire metal1 0.3 [hx RU -1 2] [hy RU -1 2] [hx RU -1 3] [hy RU -1 3]
 set yj [expr {[hy RU 1] + 1.3}]
@@ -351,14 +354,14 @@ pin OUTN metal5 338 [expr {$ycell0 + 0.5}]
 
 # cs sources to the rails
 set y [sdbar MCSN 0 -1 239.5]
-wire metal3 0.6 239.5 $y 239.5 $ybot
-stack 239.5 $ybot 2 3
+rect metal3 238.7 [expr {$ybot - 0.9}] 240.3 [expr {$y + 0.37}]
+vias 2 3 238.7 [expr {$ybot - 0.8}] 240.3 [expr {$ybot + 0.8}]
 tie MCSN -1 $ybot -4
 set y [sdbar MCSP 0 -1 289.5]
-wire metal3 0.6 289.5 $y 289.5 [expr {$y - 0.7}]
-stack 289.5 [expr {$y - 0.7}] 3 4
-wire metal4 0.6 289.5 [expr {$y - 0.7}] 289.5 $ymid
-stack 289.5 $ymid 2 4
+rect metal3 288.3 [expr {$y - 1.7}] 290.7 [expr {$y + 0.37}]
+vias 3 4 288.5 [expr {$y - 1.5}] 290.5 [expr {$y + 0.2}]
+rect metal4 288.3 [expr {$y - 1.7}] 290.7 $ymid
+vias 2 7 287.8 [expr {$ymid - 1.93}] 291.2 [expr {$ymid + 1.93}]
 tie MCSP 1 $ymid
 
 # gn on the gate bar, rbn and the ccn bottom plate
@@ -405,6 +408,20 @@ foreach name {CDEC1 CDEC2 CDEC3 CDEC4 CDEC5 CDEC6 CDEC7} {
 }
 pin VDD metal2 [expr {$x0+0.5}] $ymid
 pin VSS metal2 [expr {$x0+0.5}] $ybot
+
+# vdd bus, topmetal2 8 um, joined to the rail at the edge, the caps and the loads
+foreach {x1 x2} {-5 255 269 371 380 526.4} {rect metal7 $x1 16 $x2 24}
+foreach {x1 x2} {-2.4 8 183 197 238 254 270 284.5 294.5 314 318 340.8 480 500} {vias 2 7 $x1 18.07 $x2 21.93}
+# vss bus, topmetal1 9 um, joined to the lower rail, the upper rail joined beside rsrc
+rect metal6 -5 4 228 13
+foreach {x1 x2} {-2.4 8 60 80 130 150 209 227} {
+  rect metal6 [expr {$x1-0.5}] -0.3 [expr {$x2+0.5}] 4.5
+  vias 2 6 $x1 0.2 $x2 1.8
+}
+rect metal3 202 0 208 40
+vias 2 3 202 0.2 208 1.8
+vias 2 3 202 38.2 208 39.8
+vias 3 6 202.3 5 207.7 12
 
 # rfin on the cin bottom plate at the top edge
 lassign $mim(CIN) x y h
