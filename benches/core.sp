@@ -1,10 +1,11 @@
 * lentacal_core alone: input capacitance at RFIN, 2.44 GHz, with the die pad
 
-* supply as in the fixture
+* supply and vss downbonds as in benches/env.sp: rfin is read against the board's ground, as the rf bench reads it
 VSUP SUP 0 {vdd}
 RSUP SUP SUPL 0.5
 LSUP SUPL VDD 1n
-VGND VSS 0 0
+LGND VSS GNDL 0.2n
+RGND GNDL 0 0.1
 
 * 50 ohm source, bond wire, ammeter, die pad
 VSRC SRC 0 dc 0 ac 1
@@ -15,12 +16,12 @@ VIN BWI RFIN 0
 CPAD RFIN PADQ 100f
 RPAD PADQ VSS 32.6
 
-* bias at the generator's typical outputs (code 14, tt), through 10 kohm with 10 pF
+* bias at the generator's outputs in the rf bench at code 14, tt, through 10 kohm with 10 pF
 * vg_cg and vb_bld are set from vdd, as the replica and the bleed diode hold them
 VBG VDD BG 0.052
 VBC BC VSS 0.607
-VBB VDD BB 0.831
-VBN BN VSS 0.648
+VBB VDD BB 0.777
+VBN BN VSS 0.647
 RBG BG VG_CG 10k
 RBC BC VB_CS 10k
 RBB BB VB_BLD 10k
