@@ -30,7 +30,7 @@ set mims {
   CR2B  75 373   -78.2
   CDEC7 75 450.2 -78.2
 }
-# gate decoupling, w l and lower-left x y: 2.7 pf each, in the place of a ninth supply mim
+# gate decoupling mims, w l and lower-left x y, 2.7 pF each in one supply mim's place
 set dmims {
   CDG 23.5 75 149.4  42
   CDB 23.5 75 175.15 42

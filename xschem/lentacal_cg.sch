@@ -62,5 +62,5 @@ C {sg13g2_pr/cap_cmim.sym} 1440 -300 0 0 {name=CDB model=cap_cmim w=23.5u l=75u 
 C {lab_pin.sym} 1440 -330 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1440 -270 0 0 {name=l16 sig_type=std_logic lab=VB_BLD}
 T {2.7 pF each, 23.5 x 75 um, beside the gate bars
-the rf gates' ac ground, so the lines to the bias carry none
-vb_bld to vdd, as the bleed's source and the bias's own cap} 1180 -440 0 0 0.2 0.2 {}
+ac ground at the rf gates whatever the lines to the bias
+vb_bld to vdd, like the bleed's source and the bias's own cap} 1180 -440 0 0 0.2 0.2 {}
