@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch
 
 layout: $(GDS)
 
-$(GDS): layout/lentacal_core.tcl
+$(GDS): layout/lentacal_core.tcl layout/bias_lines.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lentacal_core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout.log; exit 1; }
