@@ -16,9 +16,9 @@ C {opin.sym} 5160 60 0 0 {name=p9 lab=VG_CG}
 C {opin.sym} 3620 80 0 0 {name=p10 lab=VB_CS}
 C {opin.sym} 4340 150 0 0 {name=p11 lab=VB_BLD}
 C {opin.sym} 3620 680 0 0 {name=p12 lab=VB_CSN}
-T {beta multiplier, K = 4, and start-up} -560 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 1 {name=MP2 l=2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MP1 l=2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {constant-gm core of M_CG's devices, K = 16, and start-up} -560 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 1 {name=MP2 l=2u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MP1 l=2u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 280 0 280 -30 {}
 N 520 0 520 -30 {}
 N 280 -80 520 -80 {}
@@ -31,11 +31,11 @@ C {lab_wire.sym} 360 0 0 0 {name=l2 sig_type=std_logic lab=VPB}
 N 520 30 520 50 {}
 N 520 50 440 50 {}
 N 440 50 440 0 {}
-T {~17.6 uA, 1:1 copy of MP1} 40 -70 0 0 0.2 0.2 {}
-T {~17.6 uA, 12 x 4u/2u, sets the
+T {~36 uA, 1:1 copy of MP1} 40 -70 0 0 0.2 0.2 {}
+T {~36 uA, 24 x 4u/2u, sets the
 density every mirror leg copies} 620 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 140 0 0 {name=MN3 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 140 0 0 {name=MN4 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 140 0 0 {name=MN3 l=1u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 140 0 0 {name=MN4 l=1u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 140 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 140 0 1 {name=l4 sig_type=std_logic lab=VSS}
 N 280 30 280 80 {}
@@ -45,40 +45,40 @@ N 240 80 280 80 {}
 N 280 80 400 80 {}
 N 400 80 400 140 {}
 N 400 140 480 140 {}
-C {lab_wire.sym} 240 80 0 0 {name=l5 sig_type=std_logic lab=A}
+C {lab_wire.sym} 240 80 0 0 {name=l5 sig_type=std_logic lab=VN}
 N 520 50 520 110 {}
-T {~17.6 uA, 4 x 8u/1u
-level shift, A biases MN4} 20 100 0 0 0.2 0.2 {}
-T {~17.6 uA, cascode of MN2
-holds its drain against VDD} 620 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=MN1 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MN2 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {~36 uA, 8 x 8u/1u, weak inversion
+holds MN1's drain ~0.3 V, near M_CG's vds} 20 100 0 0 0.2 0.2 {}
+T {~36 uA, cascode of MN2, twice MN3
+so MN2 keeps ~30 mV out of triode
+at ff, 1.08 V, 85 C} 620 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MN2 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 280 260 280 290 {}
 C {lab_pin.sym} 520 260 0 1 {name=l6 sig_type=std_logic lab=VSS}
 N 280 170 280 200 {}
 N 280 200 280 230 {}
-N 240 260 240 200 {}
-N 240 200 280 200 {}
-N 280 200 400 200 {}
-N 400 200 400 260 {}
-N 400 260 480 260 {}
-C {lab_wire.sym} 240 200 0 0 {name=l7 sig_type=std_logic lab=VN}
+C {lab_wire.sym} 280 200 0 0 {name=l7 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 240 260 0 0 {name=l7a sig_type=std_logic lab=VN}
+C {lab_pin.sym} 480 260 0 0 {name=l7b sig_type=std_logic lab=VN}
 N 520 170 520 230 {}
 C {lab_wire.sym} 520 230 0 0 {name=l8 sig_type=std_logic lab=NC}
 N 280 290 280 320 {}
 C {lab_pin.sym} 280 320 0 1 {name=l9 sig_type=std_logic lab=VSS}
-T {~17.6 uA, 2 x 4u/2u, long L
-for matching across RB} 20 290 0 0 0.2 0.2 {}
-T {~17.6 uA, K = 4
-eight fingers of MN1} 620 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 350 0 0 {name=RB w=0.5u l=8.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {~36 uA, one 2u/0.13u finger of M_CG's
+at ~18 uA/um as M_CG: the loop holds its
+gm ~ 1/RB, so I_core follows M_CG's gm} -40 300 0 0 0.2 0.2 {}
+T {~36 uA, K = 16, sixteen fingers of MN1
+~0.14 V across RB against the offset
+of 0.13 um devices} 620 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 350 0 0 {name=RB w=0.5u l=7.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 520 290 520 320 {}
 C {lab_wire.sym} 520 320 0 0 {name=l10 sig_type=std_logic lab=NS}
 C {lab_pin.sym} 520 380 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {~4.8 kohm, gm(MN1) ~ 1/RB
-sets I_core ~17.6 uA} 660 330 0 0 0.2 0.2 {}
+T {~4.1 kohm, gm(MN1) ~ 1/RB
+sets I_core ~36 uA} 660 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 40 0 0 {name=MSU1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 260 0 1 {name=MSU2 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 260 0 1 {name=MSU2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 40 0 1 {name=l12 sig_type=std_logic lab=VSS}
 N -420 260 -420 290 {}
 N -560 -20 -420 -20 {}
@@ -93,8 +93,8 @@ N -380 260 240 260 {}
 N -420 290 -420 320 {}
 C {lab_pin.sym} -420 320 0 1 {name=l13 sig_type=std_logic lab=VSS}
 T {off once the core runs
-injects IREF into A at start-up} -110 0 0 0 0.2 0.2 {}
-T {32u/2u, four times MN1, shunts
+injects IREF into VN at start-up} -110 0 0 0 0.2 0.2 {}
+T {8u/0.13u, four times MN1, shunts
 all of IREF (up to 20 uA) so it
 moves no operating point} -600 350 0 0 0.2 0.2 {}
 T {trim switches, gate path only, no dc
