@@ -77,6 +77,11 @@ C {lab_wire.sym} 520 320 0 0 {name=l10 sig_type=std_logic lab=NS}
 C {lab_pin.sym} 520 380 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {~4.1 kohm, gm(MN1) ~ 1/RB
 sets I_core ~36 uA} 660 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 460 0 0 {name=CVN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 430 0 0 {name=l7c sig_type=std_logic lab=VN}
+C {lab_pin.sym} 100 490 0 0 {name=l7d sig_type=std_logic lab=VSS}
+T {1 pF, holds VN near VSS against the
+supply ramp so only IREF starts the core} 130 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 40 0 0 {name=MSU1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 260 0 1 {name=MSU2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 40 0 1 {name=l12 sig_type=std_logic lab=VSS}
