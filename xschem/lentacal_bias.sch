@@ -69,7 +69,7 @@ T {~36 uA, one 2u/0.13u finger of M_CG's
 at ~18 uA/um as M_CG: the loop holds its
 gm ~ 1/RB, so I_core follows M_CG's gm} -40 300 0 0 0.2 0.2 {}
 T {~36 uA, K = 16, sixteen fingers of MN1
-~0.14 V across RB against the offset
+~0.15 V across RB against the offset
 of 0.13 um devices} 620 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 350 0 0 {name=RB w=0.5u l=7.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 520 290 520 320 {}
@@ -77,11 +77,6 @@ C {lab_wire.sym} 520 320 0 0 {name=l10 sig_type=std_logic lab=NS}
 C {lab_pin.sym} 520 380 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {~4.1 kohm, gm(MN1) ~ 1/RB
 sets I_core ~36 uA} 660 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 460 0 0 {name=CVN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 430 0 0 {name=l7c sig_type=std_logic lab=VN}
-C {lab_pin.sym} 100 490 0 0 {name=l7d sig_type=std_logic lab=VSS}
-T {1 pF, holds VN near VSS against the
-supply ramp so only IREF starts the core} 130 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 40 0 0 {name=MSU1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 260 0 1 {name=MSU2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 40 0 1 {name=l12 sig_type=std_logic lab=VSS}
@@ -524,3 +519,8 @@ T {~46 uA, 2.2u/0.13u
 at MCG's density, XR ~ X ~0.47 V} 4900 110 0 0 0.2 0.2 {}
 T {2.4 pF} 5020 20 0 0 0.2 0.2 {}
 T {~46 uA, one unit of MSRC} 4900 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 460 0 0 {name=CVN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 430 0 0 {name=l7c sig_type=std_logic lab=VN}
+C {lab_pin.sym} 100 490 0 0 {name=l7d sig_type=std_logic lab=VSS}
+T {1 pF, holds VN near VSS against the
+supply ramp so only IREF starts the core} 130 440 0 0 0.2 0.2 {}
