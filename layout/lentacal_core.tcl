@@ -80,6 +80,8 @@ proc pin {net layer x y} {
 
 # placement
 set sdside {MSRC -1 MCG 1 MBLD 1 MCSN 1 MCSP 1}
+# rf devices whose every column is cut through by the script
+set ownvias {MCG}
 foreach {name gen par x y} $devices {
   set orient [expr {$name in {R3 R4} ? 90 : 0}]
   if {$gen in {rppd rhigh}} {dict set par bar 0; dict set par vias 0}
@@ -93,6 +95,7 @@ foreach {name gen par x y} $devices {
     # source and drain vias at opposite ends of the fingers, under their own bars
     dict set par viasrc [string map {1 -50 -1 +50} [dict get $sdside $name]]
     dict set par viadrn [string map {1 +50 -1 -50} [dict get $sdside $name]]
+    if {$name in $ownvias} {dict set par viasrc 0; dict set par viadrn 0; dict set par viagate 0}
     set dev($name) [list $x $y $w $l $nf [expr {$l + 0.38}]]
   } else {
     set nx [expr {[dict exists $par nx] ? [dict get $par nx] : 1}]
@@ -205,24 +208,51 @@ foreach x [list [expr {$x0+1.5}] [expr {$width - 1.5}]] {
   stack $x $ytop 2 3
 }
 
-# x from msrc drains and mcg sources on one bar, topmetal2 stub to cin, ccn and ccp
+# mcg columns: four via1 cuts on every column, sources down on 0.3 um metal2 to the x bar,
+# drains through four via2 cuts up on metal3 to the cgd bar; top gate strap cut to the metal2 gate bar
+proc fullcols {name ybar ytop {dlen 1.695}} {
+  lassign $::dev($name) x y w l nf
+  set v1 [expr {$y - $w/2. + 0.12}]
+  set v2 [expr {$y + $w/2. - 0.185}]
+  for {set k 0} {$k <= $nf} {incr k} {
+    set cx [col $name $k]
+    if {$k % 2 == 0} {
+      rect via1 [expr {$cx-0.1}] $v1 [expr {$cx+0.1}] $v2
+      rect metal2 [expr {$cx-0.15}] $ybar [expr {$cx+0.15}] [expr {$v2+0.05}]
+    } else {
+      set d1 [expr {$v2 - $dlen}]
+      rect via1 [expr {$cx-0.1}] $d1 [expr {$cx+0.1}] $v2
+      rect metal2 [expr {$cx-0.1}] [expr {$d1-0.05}] [expr {$cx+0.1}] [expr {$v2+0.05}]
+      rect via2 [expr {$cx-0.1}] $d1 [expr {$cx+0.1}] $v2
+      rect metal3 [expr {$cx-0.15}] [expr {$d1-0.05}] [expr {$cx+0.15}] $ytop
+    }
+  }
+  set gy [gaterow $name 1]
+  rect metal1 [col $name 0] [expr {$gy-0.105}] [col $name $nf] [expr {$gy+0.105}]
+  rect via1 [expr {[col $name 0]+0.05}] [expr {$gy-0.1}] [expr {[col $name $nf]-0.05}] [expr {$gy+0.1}]
+  rect metal2 [col $name 0] [expr {$gy-0.145}] [col $name $nf] [expr {$gy+0.145}]
+}
+fullcols MCG 27.3 31.6 0.7
+
+# x: mcg sources on a metal2 to topmetal1 bar under the device, msrc drains on their metal3 bar;
+# a 13 um topmetal1 strip from the bar into the cin top plate and down into the ccn and ccp top plates
 set xx 262
 set yx [sdbar MSRC 1 -1 $xx]
-sdbar MCG 0 -1 $xx
-stack $xx $yx 3 7
-wire metal7 2 $xx -5 $xx 46
-top $xx 46
-wire metal7 2 260 -5 270 -5
-top 260 -5
-top 270 -5
+vias 2 6 259.3 25.3 284.3 27.3
+rect metal3 259.5 27.0 [expr {$xx+0.2}] $yx
+rect metal6 260 23 267.5 43.5
+rect metal6 263 -10 267.5 23
 
-# cgd from mcg and mbld drains on one bar to ca and r1
+# cgd: mcg drains on a metal3 to topmetal1 bar over the device, mbld drains on their bar to the
+# cgd block beside rbld; topmetal1 joins both and runs into the ca top plate
 set xd 316
-set yd [sdbar MCG 1 1 $xd]
-sdbar MBLD 1 1 $xd
-stack $xd $yd 3 7
-wire metal7 2 $xd $yd $xd 46
-top $xd 46
+rect metal3 [expr {[col MCG 1]-0.15}] 31.5 [expr {[col MCG 35]+0.15}] 33.5
+vias 3 6 271.7 31.7 [expr {[col MCG 35]}] 33.3
+set yd [sdbar MBLD 1 1 320.3]
+rect metal3 313.6 [expr {$yd-0.4}] 320.5 32.1
+vias 3 6 314.2 29.8 320 31.9
+rect metal6 271.25 31.25 322 35.5
+rect metal6 314 31.25 322 43.5
 
 # csd from mcsn and mcsp drains on one bar to cb and rfp
 sdbar MCSN 1 1 $xd
@@ -243,7 +273,7 @@ tie MSRC 1 $ytop
 # gates vb_cs, vg_cg and vb_bld, lines stacked on metal4, metal5 and topmetal1 to the left edge
 gatebar MSRC 1 234
 gatebar MCG 1 264
-gatebar MBLD 1 305.5
+gatebar MBLD 1 287.5
 tie MCG 1 $ytop
 tie MBLD -1 $ymid
 foreach {net items} $bias_lines {
@@ -410,8 +440,8 @@ pin VDD metal2 [expr {$x0+0.5}] $ymid
 pin VSS metal2 [expr {$x0+0.5}] $ybot
 
 # vdd bus, topmetal2 8 um, joined to the rail at the edge, the caps and the loads
-foreach {x1 x2} {-5 255 269 371 380 526.4} {rect metal7 $x1 16 $x2 24}
-foreach {x1 x2} {-2.4 8 183 197 238 254 270 284.5 294.5 314 318 340.8 480 500} {vias 2 7 $x1 18.07 $x2 21.93}
+foreach {x1 x2} {-5 254.5 271.5 371 380 526.4} {rect metal7 $x1 16 $x2 24}
+foreach {x1 x2} {-2.4 8 183 197 238 254 294.5 314 318 340.8 480 500} {vias 2 7 $x1 18.07 $x2 21.93}
 # vss bus, topmetal1 9 um, joined to the lower rail, the upper rail joined beside rsrc
 rect metal6 -5 4 228 13
 foreach {x1 x2} {-2.4 8 60 80 130 150 209 227} {
