@@ -32,9 +32,9 @@ set mims {
 }
 # gate decoupling mims, w l and lower-left x y, 2.7 pF each in one supply mim's place
 set dmims {
-  CDG 23.5 75 149.4  42
+  CDS 23.5 75 149.4  42
   CDB 23.5 75 175.15 42
-  CDS 23.5 75 200.9  42
+  CDG 23.5 75 200.9  42
 }
 source [file join [file dirname [file normalize [info script]]] bias_lines.tcl]
 set x0 -5
@@ -81,7 +81,7 @@ proc pin {net layer x y} {
 # placement
 set sdside {MSRC -1 MCG 1 MBLD 1 MCSN 1 MCSP 1}
 # rf devices whose every column is cut through by the script
-set ownvias {MCG}
+set ownvias {MCG MSRC MCSN MCSP}
 foreach {name gen par x y} $devices {
   set orient [expr {$name in {R3 R4} ? 90 : 0}]
   if {$gen in {rppd rhigh}} {dict set par bar 0; dict set par vias 0}
@@ -208,39 +208,83 @@ foreach x [list [expr {$x0+1.5}] [expr {$width - 1.5}]] {
   stack $x $ytop 2 3
 }
 
-# mcg columns: four via1 cuts on every column, sources down on 0.3 um metal2 to the x bar,
-# drains through four via2 cuts up on metal3 to the cgd bar; top gate strap cut to the metal2 gate bar
-proc fullcols {name ybar ytop {dlen 1.695}} {
-  lassign $::dev($name) x y w l nf
-  set v1 [expr {$y - $w/2. + 0.12}]
-  set v2 [expr {$y + $w/2. - 0.185}]
-  for {set k 0} {$k <= $nf} {incr k} {
-    set cx [col $name $k]
-    if {$k % 2 == 0} {
-      rect via1 [expr {$cx-0.1}] $v1 [expr {$cx+0.1}] $v2
-      rect metal2 [expr {$cx-0.15}] $ybar [expr {$cx+0.15}] [expr {$v2+0.05}]
-    } else {
-      set d1 [expr {$v2 - $dlen}]
-      rect via1 [expr {$cx-0.1}] $d1 [expr {$cx+0.1}] $v2
-      rect metal2 [expr {$cx-0.1}] [expr {$d1-0.05}] [expr {$cx+0.1}] [expr {$v2+0.05}]
-      rect via2 [expr {$cx-0.1}] $d1 [expr {$cx+0.1}] $v2
-      rect metal3 [expr {$cx-0.15}] [expr {$d1-0.05}] [expr {$cx+0.15}] $ytop
-    }
+# cut columns of the rf devices: a via column of width 0.2 on column k from y1 to y2, metal1 up to
+# metal<to>, the metals between with endcaps; the gate strap on side s cut to a metal2 gate bar
+proc cut {name k y1 y2 to} {
+  set cx [col $name $k]
+  for {set m 1} {$m < $to} {incr m} {
+    rect via$m [expr {$cx-0.1}] $y1 [expr {$cx+0.1}] $y2
+    if {$m > 1} {rect metal$m [expr {$cx-0.1}] [expr {$y1-0.05}] [expr {$cx+0.1}] [expr {$y2+0.05}]}
   }
-  set gy [gaterow $name 1]
+}
+proc gatecut {name s} {
+  set nf [lindex $::dev($name) 4]
+  set gy [gaterow $name $s]
   rect metal1 [col $name 0] [expr {$gy-0.105}] [col $name $nf] [expr {$gy+0.105}]
   rect via1 [expr {[col $name 0]+0.05}] [expr {$gy-0.1}] [expr {[col $name $nf]-0.05}] [expr {$gy+0.1}]
   rect metal2 [col $name 0] [expr {$gy-0.145}] [col $name $nf] [expr {$gy+0.145}]
 }
-fullcols MCG 27.3 31.6 0.7
+# via span of a column, clear of the gate bar on side s
+proc span {name s} {
+  lassign $::dev($name) x y w
+  if {$s > 0} {return [list [expr {$y - $w/2. + 0.12}] [expr {$y + $w/2. - 0.185}]]}
+  list [expr {$y - $w/2. + 0.185}] [expr {$y + $w/2. - 0.12}]
+}
+
+# mcg: sources through four via1 cuts down on 0.3 um metal2 to the x bar, drains through two
+# via1 and via2 cuts up on metal3 to the cgd bar
+gatecut MCG 1
+rect metal2 259 [expr {[gaterow MCG 1]-0.145}] [col MCG 36] 31.2
+vias 2 5 259 30.9 262 32
+lassign [span MCG 1] v1 v2
+for {set k 0} {$k <= 36} {incr k} {
+  set cx [col MCG $k]
+  if {$k % 2 == 0} {
+    cut MCG $k $v1 $v2 2
+    rect metal2 [expr {$cx-0.15}] 27.3 [expr {$cx+0.15}] [expr {$v2+0.05}]
+  } else {
+    cut MCG $k [expr {$v2-0.7}] $v2 3
+    rect metal3 [expr {$cx-0.15}] [expr {$v2-0.75}] [expr {$cx+0.15}] 31.6
+  }
+}
+
+# rsrc head s: metal1 widened over the body for two rows of via1 and via2 cuts
+proc rsrchead {s} {
+  set hy [hy RSRC $s]
+  set y1 [expr {$s > 0 ? $hy - 0.48 : $hy - 0.12}]
+  set y2 [expr {$y1 + 0.65}]
+  rect metal1 214.3 [expr {$y1-0.05}] 229.7 [expr {$y2+0.05}]
+  rect metal2 214.3 [expr {$y1-0.05}] 229.7 [expr {$y2+0.05}]
+  rect via1 214.4 $y1 229.6 $y2
+  rect via2 214.4 $y1 229.6 $y2
+}
+# msrc: sources through five via1 and three via2 cuts to a metal3 and metal4 plate over the device
+# and rsrc's top head; drains through two cuts to the x bar on metal3 below it
+gatecut MSRC 1
+lassign [span MSRC 1] v1 v2
+for {set k 0} {$k <= 32} {incr k} {
+  set cx [col MSRC $k]
+  if {$k % 2 == 0} {
+    cut MSRC $k $v1 $v2 2
+    rect metal2 [expr {$cx-0.15}] [expr {$v1-0.05}] [expr {$cx+0.15}] [expr {$v2+0.05}]
+    rect via2 [expr {$cx-0.1}] 29.0 [expr {$cx+0.1}] $v2
+  } else {
+    cut MSRC $k $v1 28.65 3
+    rect metal2 [expr {$cx-0.1}] [expr {$v1-0.05}] [expr {$cx+0.1}] 29.05
+  }
+}
+rect metal3 214.3 28.95 258.2 30.65
+vias 3 4 236 29.05 258 30.55
+vias 3 4 214.4 29.05 229.6 31.4
+rect metal4 229.6 28.95 236.1 30.65
+rsrchead 1
 
 # x: mcg sources on a metal2 to topmetal1 bar under the device, msrc drains on their metal3 bar;
 # a 13 um topmetal1 strip from the bar into the cin top plate and down into the ccn and ccp top plates
-set xx 262
-set yx [sdbar MSRC 1 -1 $xx]
 vias 2 6 259.3 25.3 284.3 27.3
-rect metal3 259.5 27.0 [expr {$xx+0.2}] $yx
-rect metal6 260 23 267.5 43.5
+rect metal3 [expr {[col MSRC 1]-0.15}] 28.3 262.2 28.7
+rect metal3 259.5 27.0 262.2 29.05
+rect metal6 263 23 269.5 43.5
 rect metal6 263 -10 267.5 23
 
 # cgd: mcg drains on a metal3 to topmetal1 bar over the device, mbld drains on their bar to the
@@ -251,28 +295,82 @@ vias 3 6 271.7 31.7 [expr {[col MCG 35]}] 33.3
 set yd [sdbar MBLD 1 1 320.3]
 rect metal3 313.6 [expr {$yd-0.4}] 320.5 32.1
 vias 3 6 314.2 29.8 320 31.9
-rect metal6 271.25 31.25 322 35.5
+rect metal6 271.25 31.25 322 33.75
 rect metal6 314 31.25 322 43.5
 
-# csd from mcsn and mcsp drains on one bar to cb and rfp
-sdbar MCSN 1 1 $xd
-set ys [sdbar MCSP 1 1 $xd]
-stack $xd $ys 3 7
-wire metal7 2 $xd $ys $xd -6
-top $xd -6
+# mcsn: gate bar on top; sources through four via1 cuts down on metal2 to the vss plate under the
+# device, drains through three via1 and via2 cuts up on metal3 to the csd bar
+gatecut MCSN 1
+lassign [span MCSN 1] v1 v2
+for {set k 0} {$k <= 24} {incr k} {
+  set cx [col MCSN $k]
+  if {$k % 2 == 0} {
+    cut MCSN $k $v1 $v2 2
+    rect metal2 [expr {$cx-0.15}] 8.6 [expr {$cx+0.15}] [expr {$v2+0.05}]
+  } else {
+    cut MCSN $k [expr {$v2-0.7}] $v2 3
+    rect metal3 [expr {$cx-0.15}] [expr {$v2-0.75}] [expr {$cx+0.15}] 13.6
+  }
+}
+rect metal2 [col MCSN 0] [expr {[gaterow MCSN 1]-0.145}] 255.5 [expr {[gaterow MCSN 1]+0.25}]
+# mcsp: gate bar below; sources up on metal2 to the vdd plate over the device, drains up on metal3
+gatecut MCSP -1
+lassign [span MCSP -1] v1 v2
+for {set k 0} {$k <= 24} {incr k} {
+  set cx [col MCSP $k]
+  if {$k % 2 == 0} {
+    cut MCSP $k $v1 $v2 2
+    rect metal2 [expr {$cx-0.15}] [expr {$v1-0.05}] [expr {$cx+0.15}] 16.5
+  } else {
+    cut MCSP $k [expr {$v2-0.7}] $v2 3
+    rect metal3 [expr {$cx-0.15}] [expr {$v2-0.75}] [expr {$cx+0.15}] 13.6
+  }
+}
+rect metal2 [col MCSP 0] 8.3 [col MCSP 24] [expr {[gaterow MCSP -1]+0.145}]
 
-# msrc source to rsrc, rsrc to vss
-set y [sdbar MSRC 0 1 226]
-hrow RSRC -1 3
-rect metal3 225.5 [expr {[hy RSRC -1] - 0.2}] 229.5 [expr {$y + 0.37}]
-hrow RSRC 1 2
-rect metal2 214.8 [expr {[hy RSRC 1] - 0.2}] 229.2 [expr {$ytop - 0.5}]
+# csd: a metal3 to metal5 bar over both devices (metal3 alone under the x strip), rfp's top head
+# on it, topmetal1 from its end into the cb top plate
+rect metal3 [expr {[col MCSN 1]-0.15}] 13.5 300 14.5
+vias 3 5 [expr {[col MCSN 1]}] 13.6 261.5 14.4
+vias 3 5 269 13.6 295 14.4
+vias 3 6 295.5 13.7 299.6 15.45
+rect metal6 295 12.5 318 14.2
+rect metal6 314 -4 318 14.2
+
+# mcsn sources to vss: metal2 and metal3 plate under the device, out to a stack into the vss bus
+rect metal2 241.3 0 254.7 8.7
+rect metal2 228 0 241.3 5
+vias 2 3 241.6 0.3 254.4 8.4
+vias 2 3 228.3 0.3 241.7 4.7
+vias 3 6 228.5 0.5 236.3 4.6
+rect metal6 227 4 236.75 15.9
+# mcsp sources to vdd: metal2 strips up to a plate on the rail, stacked up to the vdd bus
+rect metal2 274.5 16.4 287.5 21
+vias 2 7 275 17.0 287 20.5
+
+# gn: metal5 column beside mcsn from the ccn bottom plate, stacked down to the gate bar
+rect metal5 255.3 -2.2 258.8 11.1
+vias 2 5 255.5 4.0 258.6 11.0
+rect metal2 255.4 10.9 258.7 [expr {[gaterow MCSN 1]+0.25}]
+# gp: metal2 from the gate bar down to a stack, metal5 into the ccp bottom plate
+rect metal2 278.4 3.2 283.6 8.4
+vias 2 5 278.5 3.3 283.5 7.9
+rect metal5 278.4 -2.2 283.6 8.0
+
+# rsrc bottom head to vss: metal2 to topmetal1 down to the vss bus
+rsrchead -1
+rect metal2 214.3 22.3 229.7 28.3
+vias 2 6 214.6 22.6 229.4 26.6
+rect metal6 213 13 231 27.05
+rect metal3 209.5 22.5 214.6 26.7
+rect metal3 209.5 22.5 213.5 40
+vias 2 3 209.5 38.2 213.5 39.8
 rtie RSRC 1 $ytop 0
 tie MSRC 1 $ytop
 
 # gates vb_cs, vg_cg and vb_bld, lines stacked on metal4, metal5 and topmetal1 to the left edge
 gatebar MSRC 1 234
-gatebar MCG 1 264
+gatebar MCG 1 259
 gatebar MBLD 1 287.5
 tie MCG 1 $ytop
 tie MBLD -1 $ymid
@@ -332,29 +430,31 @@ stack [hx RU -1 7] [hy RU -1 7] 2 4
 wire metal4 0.8 $xd [hy RU -1 7] [hx RU -1 7] [hy RU -1 7]
 wire metal4 0.8 $xd $yd $xd [hy RU -1 7]
 
-# r2b from unit 4 top to cr2a and cr2b
-set xr 376
-set yr 33.5
-hvia [hx RU 1 4] [hy RU 1 4]
-stack [hx RU 1 4] [hy RU 1 4] 2 3
-wire metal3 0.4 [hx RU 1 4] [hy RU 1 4] [hx RU 1 4] $yr
-wire metal3 0.4 [hx RU 1 4] $yr $xr $yr
-stack $xr $yr 3 7
-wire metal7 2 $xr -6 $xr 46
-top $xr 46
-top $xr -6
-
-# outn on unit 4 bottom, r4 and the cb bottom plate
+# r2 (unit 4): both heads cut through six via1 and twelve via2 cuts; the top head on metal3 to
+# topmetal1, topmetal1 into the cr2a and cr2b top plates; the bottom head on metal3 down to the
+# cb bottom plate (outn), r4 on it
 set xo [hx RU -1 4]
-hvia $xo [hy RU -1 4]
-stack $xo [hy RU -1 4] 2 3
-wire metal3 0.4 $xo [hy RU -1 4] $xo 3
+foreach s {1 -1} {
+  set hy [hy RU $s 4]
+  rect metal1 [expr {$xo-1.31}] [expr {$hy-0.105}] [expr {$xo+1.31}] [expr {$hy+0.105}]
+  rect via1 [expr {$xo-1.26}] [expr {$hy-0.1}] [expr {$xo+1.26}] [expr {$hy+0.1}]
+  set y1 [expr {$s > 0 ? $hy - 0.1 : $hy - 0.87}]
+  set y2 [expr {$s > 0 ? $hy + 0.82 : $hy + 0.1}]
+  rect metal2 [expr {$xo-1.36}] [expr {$y1-0.05}] [expr {$xo+1.36}] [expr {$y2+0.05}]
+  rect via2 [expr {$xo-1.26}] $y1 [expr {$xo+1.26}] $y2
+}
+rect metal3 [expr {$xo-1.36}] 30.33 [expr {$xo+1.36}] 35.6
+vias 3 6 [expr {$xo-1.26}] 32.2 [expr {$xo+1.26}] 35.2
+rect metal6 [expr {$xo-1.71}] 31.75 380 35.65
+rect metal6 374 -4 380 43.5
+rect metal3 [expr {$xo-1.36}] 27.45 [expr {$xo+1.36}] 28.62
+rect metal3 [expr {$xo-0.56}] 2.5 [expr {$xo+1.74}] 28.62
+vias 3 5 [expr {$xo-0.46}] 2.6 [expr {$xo+1.64}] 6.5
+rect metal5 [expr {$xo-0.56}] -2.2 [expr {$xo+1.74}] 6.6
 lassign [head R4 1] ax ay
 hvia $ax $ay
 stack $ax $ay 2 3
 wire metal3 0.4 $ax $ay $xo $ay
-stack $xo 3 3 5
-wire metal5 1 $xo 3 $xo -2.3
 lassign [head R4 -1] ax ay
 hvia $ax $ay
 wire metal2 0.4 $ax $ay $ax $ybot
@@ -376,47 +476,32 @@ strap $x [expr {$y + 0.65}] $ytop
 
 # output pins on the cap plates at the top and bottom edges
 lassign $mim(CA) x y h
-wire metal5 1 338 [expr {$y + $h - 0.3}] 338 [expr {$ycell1 - 0.5}]
+rect metal5 336 [expr {$y + $h - 0.3}] 340 $ycell1
 pin OUTP metal5 338 [expr {$ycell1 - 0.5}]
 lassign $mim(CB) x y h
-wire metal5 1 338 [expr {$y - $h + 0.3}] 338 [expr {$ycell0 + 0.5}]
+rect metal5 336 $ycell0 340 [expr {$y - $h + 0.3}]
 pin OUTN metal5 338 [expr {$ycell0 + 0.5}]
 
-# cs sources to the rails
-set y [sdbar MCSN 0 -1 239.5]
-rect metal3 238.7 [expr {$ybot - 0.9}] 240.3 [expr {$y + 0.37}]
-vias 2 3 238.7 [expr {$ybot - 0.8}] 240.3 [expr {$ybot + 0.8}]
+# cs ring ties
 tie MCSN -1 $ybot -4
-set y [sdbar MCSP 0 -1 289.5]
-rect metal3 288.3 [expr {$y - 1.7}] 290.7 [expr {$y + 0.37}]
-vias 3 4 288.5 [expr {$y - 1.5}] 290.5 [expr {$y + 0.2}]
-rect metal4 288.3 [expr {$y - 1.7}] 290.7 $ymid
-vias 2 7 287.8 [expr {$ymid - 1.93}] 291.2 [expr {$ymid + 1.93}]
 tie MCSP 1 $ymid
 
-# gn on the gate bar, rbn and the ccn bottom plate
-set gy [gatebar MCSN -1 248]
-wire metal2 0.3 248 $gy 248 3
-stack 248 3 2 5
-wire metal5 1 248 3 248 -2.3
+# rbn: bottom head to the mcsn gate bar, top head to the vb_csn line
 hvia {*}[head RBN -1]
-wire metal2 0.3 {*}[head RBN -1] 248 [hy RBN -1]
+wire metal2 0.3 {*}[head RBN -1] 238 [hy RBN -1]
+wire metal2 0.3 238 [hy RBN -1] 238 11.9
+wire metal2 0.3 238 11.9 [col MCSN 0] 11.9
 hvia {*}[head RBN 1]
 stack {*}[head RBN 1] 2 4
 wire metal4 0.4 [expr {$x0+0.2}] [hy RBN 1] {*}[head RBN 1]
 pin VB_CSN metal4 [expr {$x0+0.3}] [hy RBN 1]
 rtie RBN -1 $ybot 0
 
-# gp on the gate bar, rfp and the ccp bottom plate, rfp top to csd
-set gy [gatebar MCSP -1 281]
-wire metal2 0.3 281 $gy 281 3
-stack 281 3 2 5
-wire metal5 1 281 3 281 -2.3
+# rfp: bottom head to the gp stack, top head on the csd bar
 hvia {*}[head RFP -1]
-wire metal2 0.3 {*}[head RFP -1] 281 [hy RFP -1]
+wire metal2 0.3 {*}[head RFP -1] 283.5 [hy RFP -1]
 hvia {*}[head RFP 1]
 stack {*}[head RFP 1] 2 3
-wire metal3 0.4 {*}[head RFP 1] [hx RFP 1] $ys
 rtie RFP -1 $ybot 0
 
 # decap and cr2 bottom plates to vss, decap top plates to vdd
@@ -442,9 +527,11 @@ pin VSS metal2 [expr {$x0+0.5}] $ybot
 # vdd bus, topmetal2 8 um, joined to the rail at the edge, the caps and the loads
 foreach {x1 x2} {-5 254.5 271.5 371 380 526.4} {rect metal7 $x1 16 $x2 24}
 foreach {x1 x2} {-2.4 8 183 197 238 254 294.5 314 318 340.8 480 500} {vias 2 7 $x1 18.07 $x2 21.93}
-# vss bus, topmetal1 9 um, joined to the lower rail, the upper rail joined beside rsrc
-rect metal6 -5 4 228 13
-foreach {x1 x2} {-2.4 8 60 80 130 150 209 227} {
+# vss bus, topmetal1 12 um, joined to the lower rail, the upper rail joined beside rsrc; a wide stack at the vss pin
+rect metal6 -5 -0.3 228 15.9
+rect metal2 -5 0 8.5 12
+vias 2 6 -4.5 0.5 8 11.5
+foreach {x1 x2} {60 80 130 150 209 228.5} {
   rect metal6 [expr {$x1-0.5}] -0.3 [expr {$x2+0.5}] 4.5
   vias 2 6 $x1 0.2 $x2 1.8
 }
