@@ -241,7 +241,7 @@ for {set k 0} {$k <= 36} {incr k} {
   set cx [col MCG $k]
   if {$k % 2 == 0} {
     cut MCG $k $v1 $v2 2
-    rect metal2 [expr {$cx-0.15}] 27.3 [expr {$cx+0.15}] [expr {$v2+0.05}]
+    rect metal2 [expr {$cx-0.1}] 27.3 [expr {$cx+0.1}] [expr {$v2+0.05}]
   } else {
     cut MCG $k [expr {$v2-0.7}] $v2 3
     rect metal3 [expr {$cx-0.15}] [expr {$v2-0.75}] [expr {$cx+0.15}] 31.6
@@ -267,21 +267,22 @@ for {set k 0} {$k <= 32} {incr k} {
   if {$k % 2 == 0} {
     cut MSRC $k $v1 $v2 2
     rect metal2 [expr {$cx-0.15}] [expr {$v1-0.05}] [expr {$cx+0.15}] [expr {$v2+0.05}]
-    rect via2 [expr {$cx-0.1}] 29.0 [expr {$cx+0.1}] $v2
+    rect via2 [expr {$cx-0.1}] 29.25 [expr {$cx+0.1}] $v2
   } else {
     cut MSRC $k $v1 28.65 3
     rect metal2 [expr {$cx-0.1}] [expr {$v1-0.05}] [expr {$cx+0.1}] 29.05
   }
 }
-rect metal3 214.3 28.95 258.2 30.65
-vias 3 4 236 29.05 258 30.55
-vias 3 4 214.4 29.05 229.6 31.4
-rect metal4 229.6 28.95 236.1 30.65
+rect metal3 214.3 29.2 258.2 30.65
+vias 3 4 236 29.3 258 30.55
+vias 3 4 214.4 29.3 229.6 31.4
+rect metal4 229.6 29.2 236.1 30.65
 rsrchead 1
 
 # x: mcg sources on a metal2 to topmetal1 bar under the device, msrc drains on their metal3 bar;
 # a 13 um topmetal1 strip from the bar into the cin top plate and down into the ccn and ccp top plates
-vias 2 6 259.3 25.3 284.3 27.3
+vias 2 5 259.3 25.3 284.3 27.3
+vias 5 6 263.3 25.3 276 27.3
 rect metal3 [expr {[col MSRC 1]-0.15}] 28.3 262.2 28.7
 rect metal3 259.5 27.0 262.2 29.05
 rect metal6 263 23 269.5 43.5
@@ -312,7 +313,7 @@ for {set k 0} {$k <= 24} {incr k} {
     rect metal3 [expr {$cx-0.15}] [expr {$v2-0.75}] [expr {$cx+0.15}] 13.6
   }
 }
-rect metal2 [col MCSN 0] [expr {[gaterow MCSN 1]-0.145}] 255.5 [expr {[gaterow MCSN 1]+0.25}]
+rect metal2 [col MCSN 0] [expr {[gaterow MCSN 1]-0.145}] 256.7 [expr {[gaterow MCSN 1]+0.25}]
 # mcsp: gate bar below; sources up on metal2 to the vdd plate over the device, drains up on metal3
 gatecut MCSP -1
 lassign [span MCSP -1] v1 v2
@@ -349,9 +350,9 @@ rect metal2 274.5 16.4 287.5 21
 vias 2 7 275 17.0 287 20.5
 
 # gn: metal5 column beside mcsn from the ccn bottom plate, stacked down to the gate bar
-rect metal5 255.3 -2.2 258.8 11.1
-vias 2 5 255.5 4.0 258.6 11.0
-rect metal2 255.4 10.9 258.7 [expr {[gaterow MCSN 1]+0.25}]
+rect metal5 256.5 -2.2 259.0 11.1
+vias 2 5 256.6 4.0 258.9 11.0
+rect metal2 256.5 10.9 259.0 [expr {[gaterow MCSN 1]+0.25}]
 # gp: metal2 from the gate bar down to a stack, metal5 into the ccp bottom plate
 rect metal2 278.4 3.2 283.6 8.4
 vias 2 5 278.5 3.3 283.5 7.9
