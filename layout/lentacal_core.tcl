@@ -234,7 +234,7 @@ proc span {name s} {
 # mcg: sources through four via1 cuts down on 0.3 um metal2 to the x bar, drains through two
 # via1 and via2 cuts up on metal3 to the cgd bar
 gatecut MCG 1
-rect metal2 259 [expr {[gaterow MCG 1]-0.145}] [col MCG 36] 31.2
+rect metal2 259 [expr {[gaterow MCG 1]-0.145}] [col MCG 36] 31.4
 vias 2 5 259 30.9 262 32
 lassign [span MCG 1] v1 v2
 for {set k 0} {$k <= 36} {incr k} {
@@ -248,26 +248,32 @@ for {set k 0} {$k <= 36} {incr k} {
   }
 }
 
-# rsrc head s: metal1 widened over the body for two rows of via1 and via2 cuts
-proc rsrchead {s} {
-  set hy [hy RSRC $s]
+# wide resistor head s (rsrc, rbld): metal1 widened over the body for two rows of via1 cuts,
+# and of via2 cuts when up is 3
+proc headrows {name s {up 2}} {
+  lassign $::dev($name) x y w
+  set hy [hy $name $s]
   set y1 [expr {$s > 0 ? $hy - 0.48 : $hy - 0.12}]
   set y2 [expr {$y1 + 0.65}]
-  rect metal1 214.3 [expr {$y1-0.05}] 229.7 [expr {$y2+0.05}]
-  rect metal2 214.3 [expr {$y1-0.05}] 229.7 [expr {$y2+0.05}]
-  rect via1 214.4 $y1 229.6 $y2
-  rect via2 214.4 $y1 229.6 $y2
+  set x1 [expr {$x - $w/2. + 0.4}]
+  set x2 [expr {$x + $w/2. - 0.4}]
+  rect metal1 [expr {$x1-0.1}] [expr {$y1-0.05}] [expr {$x2+0.1}] [expr {$y2+0.05}]
+  rect metal2 [expr {$x1-0.1}] [expr {$y1-0.05}] [expr {$x2+0.1}] [expr {$y2+0.05}]
+  rect via1 $x1 $y1 $x2 $y2
+  if {$up > 2} {rect via2 $x1 $y1 $x2 $y2}
 }
 # msrc: sources through five via1 and three via2 cuts to a metal3 and metal4 plate over the device
 # and rsrc's top head; drains through two cuts to the x bar on metal3 below it
 gatecut MSRC 1
+rect metal2 234 [expr {[gaterow MSRC 1]-0.145}] [col MSRC 32] 31.75
 lassign [span MSRC 1] v1 v2
 for {set k 0} {$k <= 32} {incr k} {
   set cx [col MSRC $k]
   if {$k % 2 == 0} {
     cut MSRC $k $v1 $v2 2
     rect metal2 [expr {$cx-0.15}] [expr {$v1-0.05}] [expr {$cx+0.15}] [expr {$v2+0.05}]
-    rect via2 [expr {$cx-0.1}] 29.25 [expr {$cx+0.1}] $v2
+    rect via2 [expr {$cx-0.1}] 28.99 [expr {$cx+0.1}] $v2
+    rect metal3 [expr {$cx-0.15}] 28.94 [expr {$cx+0.15}] 29.3
   } else {
     cut MSRC $k $v1 28.65 3
     rect metal2 [expr {$cx-0.1}] [expr {$v1-0.05}] [expr {$cx+0.1}] 29.05
@@ -277,7 +283,7 @@ rect metal3 214.3 29.2 258.2 30.65
 vias 3 4 236 29.3 258 30.55
 vias 3 4 214.4 29.3 229.6 31.4
 rect metal4 229.6 29.2 236.1 30.65
-rsrchead 1
+headrows RSRC 1 3
 
 # x: mcg sources on a metal2 to topmetal1 bar under the device, msrc drains on their metal3 bar;
 # a 13 um topmetal1 strip from the bar into the cin top plate and down into the ccn and ccp top plates
@@ -359,21 +365,25 @@ vias 2 5 278.5 3.3 283.5 7.9
 rect metal5 278.4 -2.2 283.6 8.0
 
 # rsrc bottom head to vss: metal2 to topmetal1 down to the vss bus
-rsrchead -1
-rect metal2 214.3 22.3 229.7 28.3
-vias 2 6 214.6 22.6 229.4 26.6
-rect metal6 213 13 231 27.05
+headrows RSRC -1 3
+rect metal2 214.3 21.3 229.7 28.3
+vias 2 6 214.6 21.4 229.4 27.2
+rect metal6 213 13 231 30.3
 rect metal3 209.5 22.5 214.6 26.7
 rect metal3 209.5 22.5 213.5 40
 vias 2 3 209.5 38.2 213.5 39.8
 rtie RSRC 1 $ytop 0
 tie MSRC 1 $ytop
+tie MSRC 1 $ytop -8
+tie MSRC 1 $ytop 8
 
 # gates vb_cs, vg_cg and vb_bld, lines stacked on metal4, metal5 and topmetal1 to the left edge
 gatebar MSRC 1 234
 gatebar MCG 1 259
 gatebar MBLD 1 287.5
 tie MCG 1 $ytop
+tie MCG 1 $ytop -7
+tie MCG 1 $ytop 7
 tie MBLD -1 $ymid
 foreach {net items} $bias_lines {
   foreach item $items {
@@ -400,13 +410,20 @@ rect metal6 [expr {$x1+2}] 34 [expr {$x1+10}] 37
 vias 6 7 [expr {$x2-9.86}] 45 [expr {$x2-2}] 48.86
 rect metal7 [expr {$x2-10}] 20 [expr {$x2-2}] 48.86
 
-# bleed source to rbld top, rbld bottom to vdd
-set y [sdbar MBLD 0 -1 312]
-hrow RBLD 1 2
-rect metal2 308.2 [expr {$y - 0.3}] 311.8 [expr {[hy RBLD 1] + 0.2}]
-vias 2 3 308.4 [expr {$y - 0.2}] 311.6 [expr {$y + 0.2}]
-hrow RBLD -1 2
-rect metal2 310.9 [expr {$ymid - 0.5}] 326.1 [expr {[hy RBLD -1] + 0.2}]
+# bleed sources through six via2 cuts a column to a metal3 bar under the drain bar, a via2 array
+# beside the device onto the metal2 at rbld's top head; rbld bottom to vdd
+for {set k 0} {$k <= 16} {incr k 2} {
+  set cx [col MBLD $k]
+  rect via2 [expr {$cx-0.1}] 26.785 [expr {$cx+0.1}] 29.365
+}
+rect metal3 [expr {[col MBLD 0]-0.3}] 26.7 312 29.37
+rect metal2 302 26.7 308.2 29.4
+rect via2 302.1 26.8 307.9 29.3
+rect metal2 308.2 28.7 311.8 [expr {[hy RBLD 1] + 0.2}]
+vias 2 3 308.4 28.8 311.6 29.2
+headrows RBLD 1
+headrows RBLD -1
+rect metal2 310.9 [expr {$ymid - 0.5}] 326.1 [expr {[hy RBLD -1] + 0.6}]
 rtie RBLD 1 $ytop 0
 
 # r1 (a), r2 (b) and dummies (d) in one array, units 0 to 9 as d a a a b a a a d d
@@ -414,22 +431,42 @@ foreach k {0 8 9} {
   foreach s {1 -1} {strap [hx RU $s $k] [hy RU $s $k] [expr {[hy RU $s $k] + $s*1.0}]}
 }
 rtie RU 1 $ytop -10
-hrow RU -1 2 1
-wire metal2 1 [hx RU -1 1] [hy RU -1 1] [hx RU -1 1] $ymid
-wire metal1 0.3 [hx RU 1 1] [hy RU 1 1] [hx RU 1 2] [hy RU 1 2]
-wire metal1 0.3 [hx RU -1 2] [hy RU -1 2] [hx RU -1 3] [hy RU -1 3]
-set yj [expr {[hy RU 1] + 1.3}]
-foreach k {3 5} {
-  hvia [hx RU 1 $k] [hy RU 1 $k]
-  wire metal2 0.3 [hx RU 1 $k] [hy RU 1 $k] [hx RU 1 $k] $yj
+# r1 heads: metal1 widened to a via1 row of four cuts where a via is needed, links as wide strips
+proc ruvia {k s {x1 -0.88} {x2 0.88}} {
+  set x [hx RU $s $k]
+  set y [hy RU $s $k]
+  set y1 [expr {$s > 0 ? $y - 0.55 : $y - 0.1}]
+  set y2 [expr {$y1 + 0.65}]
+  rect metal1 [expr {$x-0.98}] [expr {$y1-0.05}] [expr {$x+0.98}] [expr {$y2+0.05}]
+  rect via1 [expr {$x+$x1}] $y1 [expr {$x+$x2}] $y2
+  rect metal2 [expr {$x+$x1-0.05}] [expr {$y1-0.05}] [expr {$x+$x2+0.05}] [expr {$y2+0.05}]
 }
-wire metal2 0.3 [hx RU 1 3] $yj [hx RU 1 5] $yj
-wire metal1 0.3 [hx RU -1 5] [hy RU -1 5] [hx RU -1 6] [hy RU -1 6]
-wire metal1 0.3 [hx RU 1 6] [hy RU 1 6] [hx RU 1 7] [hy RU 1 7]
-hvia [hx RU -1 7] [hy RU -1 7]
-stack [hx RU -1 7] [hy RU -1 7] 2 4
-wire metal4 0.8 $xd [hy RU -1 7] [hx RU -1 7] [hy RU -1 7]
-wire metal4 0.8 $xd $yd $xd [hy RU -1 7]
+proc rulink {a b s} {
+  set y [hy RU $s $a]
+  rect metal1 [expr {[hx RU $s $a]-0.98}] [expr {$y-0.15}] [expr {[hx RU $s $b]+0.98}] [expr {$y+0.15}]
+}
+ruvia 1 -1
+rect metal2 [expr {[hx RU -1 1]-0.93}] $ymid [expr {[hx RU -1 1]+0.93}] [expr {[hy RU -1 1]+0.15}]
+rulink 1 2 1
+rulink 2 3 -1
+ruvia 3 1 -0.88 0.82
+ruvia 5 1 -0.82 0.88
+rect metal2 [expr {[hx RU 1 3]-0.93}] [hy RU 1 3] [expr {[hx RU 1 3]+0.87}] 32.5
+rect metal2 [expr {[hx RU 1 5]-0.87}] [hy RU 1 5] [expr {[hx RU 1 5]+0.93}] 32.5
+rect metal2 [expr {[hx RU 1 3]-0.93}] 31.64 [expr {[hx RU 1 5]+0.93}] 32.5
+rulink 5 6 -1
+rulink 6 7 1
+# r1 bottom of unit 7 to cgd: via1 row, via2 and via3 arrays, metal4 to the cgd block
+set x7 [hx RU -1 7]
+ruvia 7 -1
+rect metal2 [expr {$x7-0.93}] 27.5 [expr {$x7+0.93}] 29.07
+rect via2 [expr {$x7-0.88}] 27.55 [expr {$x7+0.88}] 29.02
+rect metal3 [expr {$x7-0.98}] 27.45 [expr {$x7+0.98}] 29.3
+rect via3 [expr {$x7-0.88}] 27.7 [expr {$x7+0.88}] 29.1
+rect metal4 313.6 27.6 340 29.2
+rect metal4 340 27.6 343.5 28.4
+rect metal4 343.5 27.6 [expr {$x7+0.98}] 29.2
+rect metal4 313.6 27.6 320.5 30.0
 
 # r2 (unit 4): both heads cut through six via1 and twelve via2 cuts; the top head on metal3 to
 # topmetal1, topmetal1 into the cr2a and cr2b top plates; the bottom head on metal3 down to the
@@ -526,10 +563,12 @@ pin VDD metal2 [expr {$x0+0.5}] $ymid
 pin VSS metal2 [expr {$x0+0.5}] $ybot
 
 # vdd bus, topmetal2 8 um, joined to the rail at the edge, the caps and the loads
-foreach {x1 x2} {-5 254.5 271.5 371 380 526.4} {rect metal7 $x1 16 $x2 24}
+foreach {x1 x2} {-5 371 380 526.4} {rect metal7 $x1 16 $x2 24}
 foreach {x1 x2} {-2.4 8 183 197 238 254 294.5 314 318 340.8 480 500} {vias 2 7 $x1 18.07 $x2 21.93}
 # vss bus, topmetal1 12 um, joined to the lower rail, the upper rail joined beside rsrc; a wide stack at the vss pin
 rect metal6 -5 -0.3 228 15.9
+rect metal6 20 15.5 30 24.2
+rect metal6 20 24.1 213 30.3
 rect metal2 -5 0 8.5 12
 vias 2 6 -4.5 0.5 8 11.5
 foreach {x1 x2} {60 80 130 150 209 228.5} {
@@ -537,6 +576,9 @@ foreach {x1 x2} {60 80 130 150 209 228.5} {
   vias 2 6 $x1 0.2 $x2 1.8
 }
 rect metal3 202 0 208 40
+rect metal3 170 5 173.5 40
+vias 2 3 170 38.2 173.5 39.8
+vias 3 6 170.2 5.5 173.3 13.8
 vias 2 3 202 0.2 208 1.8
 vias 2 3 202 38.2 208 39.8
 vias 3 6 202.3 5 207.7 12
