@@ -80,7 +80,7 @@ proc pin {net layer x y} {
 
 # placement
 set sdside {MSRC -1 MCG 1 MBLD 1 MCSN 1 MCSP 1}
-# rf devices whose every column is cut through by the script
+# rf devices whose columns the script cuts through
 set ownvias {MCG MSRC MCSN MCSP}
 foreach {name gen par x y} $devices {
   set orient [expr {$name in {R3 R4} ? 90 : 0}]
@@ -208,8 +208,8 @@ foreach x [list [expr {$x0+1.5}] [expr {$width - 1.5}]] {
   stack $x $ytop 2 3
 }
 
-# cut columns of the rf devices: a via column of width 0.2 on column k from y1 to y2, metal1 up to
-# metal<to>, the metals between with endcaps; the gate strap on side s cut to a metal2 gate bar
+# via column 0.2 um wide on column k from y1 to y2, metal1 up to metal<to>; gate strap on side s
+# cut to a metal2 bar
 proc cut {name k y1 y2 to} {
   set cx [col $name $k]
   for {set m 1} {$m < $to} {incr m} {
@@ -231,8 +231,8 @@ proc span {name s} {
   list [expr {$y - $w/2. + 0.185}] [expr {$y + $w/2. - 0.12}]
 }
 
-# mcg: sources through four via1 cuts down on 0.3 um metal2 to the x bar, drains through two
-# via1 and via2 cuts up on metal3 to the cgd bar
+# mcg: sources through four via1 cuts down on 0.2 um metal2 to the x bar, drains through two via1
+# and via2 cuts up on metal3 to the cgd bar
 gatecut MCG 1
 rect metal2 259 [expr {[gaterow MCG 1]-0.145}] [col MCG 36] 31.4
 vias 2 5 259 30.9 262 32
@@ -248,8 +248,7 @@ for {set k 0} {$k <= 36} {incr k} {
   }
 }
 
-# wide resistor head s (rsrc, rbld): metal1 widened over the body for two rows of via1 cuts,
-# and of via2 cuts when up is 3
+# wide resistor head s: metal1 over the body for two rows of via1 cuts, and via2 when up is 3
 proc headrows {name s {up 2}} {
   lassign $::dev($name) x y w
   set hy [hy $name $s]
@@ -262,8 +261,8 @@ proc headrows {name s {up 2}} {
   rect via1 $x1 $y1 $x2 $y2
   if {$up > 2} {rect via2 $x1 $y1 $x2 $y2}
 }
-# msrc: sources through five via1 and three via2 cuts to a metal3 and metal4 plate over the device
-# and rsrc's top head; drains through two cuts to the x bar on metal3 below it
+# msrc: sources through five via1 and four via2 cuts to a metal3 and metal4 plate over the device
+# and rsrc's top head; drains through one cut to the x bar on metal3 below it
 gatecut MSRC 1
 rect metal2 234 [expr {[gaterow MSRC 1]-0.145}] [col MSRC 32] 31.75
 lassign [span MSRC 1] v1 v2
@@ -286,7 +285,7 @@ rect metal4 229.6 29.2 236.1 30.65
 headrows RSRC 1 3
 
 # x: mcg sources on a metal2 to topmetal1 bar under the device, msrc drains on their metal3 bar;
-# a 13 um topmetal1 strip from the bar into the cin top plate and down into the ccn and ccp top plates
+# topmetal1 from the bar into the cin top plate, and down into the ccn and ccp top plates
 vias 2 5 259.3 25.3 284.3 27.3
 vias 5 6 263.3 25.3 276 27.3
 rect metal3 [expr {[col MSRC 1]-0.15}] 28.3 262.2 28.7
@@ -453,7 +452,7 @@ ruvia 3 1 -0.88 0.82
 ruvia 5 1 -0.82 0.88
 rect metal2 [expr {[hx RU 1 3]-0.93}] [hy RU 1 3] [expr {[hx RU 1 3]+0.87}] 32.5
 rect metal2 [expr {[hx RU 1 5]-0.87}] [hy RU 1 5] [expr {[hx RU 1 5]+0.93}] 32.5
-rect metal2 [expr {[hx RU 1 3]-0.93}] 31.64 [expr {[hx RU 1 5]+0.93}] 32.5
+rect metal2 [expr {[hx RU 1 3]-0.93}] 31.68 [expr {[hx RU 1 5]+0.93}] 32.5
 rulink 5 6 -1
 rulink 6 7 1
 # r1 bottom of unit 7 to cgd: via1 row, via2 and via3 arrays, metal4 to the cgd block
@@ -565,7 +564,8 @@ pin VSS metal2 [expr {$x0+0.5}] $ybot
 # vdd bus, topmetal2 8 um, joined to the rail at the edge, the caps and the loads
 foreach {x1 x2} {-5 371 380 526.4} {rect metal7 $x1 16 $x2 24}
 foreach {x1 x2} {-2.4 8 183 197 238 254 294.5 314 318 340.8 480 500} {vias 2 7 $x1 18.07 $x2 21.93}
-# vss bus, topmetal1 12 um, joined to the lower rail, the upper rail joined beside rsrc; a wide stack at the vss pin
+# vss bus, topmetal1 16 um, and a trunk over the vdd rail to rsrc; joined to the lower rail, the
+# upper rail joined beside rsrc and cds; a wide stack at the vss pin
 rect metal6 -5 -0.3 228 15.9
 rect metal6 20 15.5 30 24.2
 rect metal6 20 24.1 213 30.3
