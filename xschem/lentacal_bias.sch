@@ -385,72 +385,126 @@ N 3220 80 3460 80 {}
 N 3460 80 3620 80 {}
 C {lab_pin.sym} 3460 140 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {2.4 pF decoupling} 3480 20 0 0 0.2 0.2 {}
-T {VB_CSN mirror, I_T = I_unit (12 + code)} 2000 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MCN0 l=2u w=84u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VB_CSN mirror, I = I_f (34 + 6 code), a law of its own} 2000 400 0 0 0.3 0.3 {}
+T {I_f ~5 uA, a 7.25u/1u finger on VPB; L 1u for a quarter of the gate area of L 2u
+offset 5.7 codes against the core's 12: the cs current climbs faster with the code (failure 17)} 2000 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MCN0 l=1u w=246.5u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 600 2020 570 {}
-C {lab_pin.sym} 1980 600 0 0 {name=l65 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 1980 600 0 0 {name=l301 sig_type=std_logic lab=VPB}
 N 2020 570 2020 520 {}
-N 2020 630 2020 680 {}
-T {base, 12 units
-~30.0 uA} 1980 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=MCN1 l=2u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2020 630 2020 900 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=MCN1 l=1u w=43.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 600 2220 570 {}
-C {lab_pin.sym} 2180 600 0 0 {name=l66 sig_type=std_logic lab=PG0}
+C {lab_pin.sym} 2180 600 0 0 {name=l302 sig_type=std_logic lab=VPB}
 N 2220 570 2220 520 {}
-N 2220 630 2220 680 {}
-T {bit 0, 1 unit
-off at code 14} 2180 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MCN2 l=2u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2220 630 2220 710 {}
+C {lab_wire.sym} 2220 680 0 0 {name=l303 sig_type=std_logic lab=DN0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 740 0 0 {name=MSN0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 740 0 0 {name=l304 sig_type=std_logic lab=TB0}
+C {lab_pin.sym} 2220 740 0 1 {name=l305 sig_type=std_logic lab=VDD}
+N 2220 770 2220 900 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MCN2 l=1u w=87u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 600 2420 570 {}
-C {lab_pin.sym} 2380 600 0 0 {name=l67 sig_type=std_logic lab=PG1}
+C {lab_pin.sym} 2380 600 0 0 {name=l306 sig_type=std_logic lab=VPB}
 N 2420 570 2420 520 {}
-N 2420 630 2420 680 {}
-T {bit 1, 2 units
-~5.0 uA} 2380 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=MCN3 l=2u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2420 630 2420 710 {}
+C {lab_wire.sym} 2420 680 0 0 {name=l307 sig_type=std_logic lab=DN1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 740 0 0 {name=MSN1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 740 0 0 {name=l308 sig_type=std_logic lab=TB1}
+C {lab_pin.sym} 2420 740 0 1 {name=l309 sig_type=std_logic lab=VDD}
+N 2420 770 2420 900 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=MCN3 l=1u w=174u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2620 600 2620 570 {}
-C {lab_pin.sym} 2580 600 0 0 {name=l68 sig_type=std_logic lab=PG2}
+C {lab_pin.sym} 2580 600 0 0 {name=l310 sig_type=std_logic lab=VPB}
 N 2620 570 2620 520 {}
-N 2620 630 2620 680 {}
-T {bit 2, 4 units
-~10.0 uA} 2580 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MCN4 l=2u w=56u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2620 630 2620 710 {}
+C {lab_wire.sym} 2620 680 0 0 {name=l311 sig_type=std_logic lab=DN2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 740 0 0 {name=MSN2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 740 0 0 {name=l312 sig_type=std_logic lab=TB2}
+C {lab_pin.sym} 2620 740 0 1 {name=l313 sig_type=std_logic lab=VDD}
+N 2620 770 2620 900 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MCN4 l=1u w=348u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2820 600 2820 570 {}
-C {lab_pin.sym} 2780 600 0 0 {name=l69 sig_type=std_logic lab=PG3}
+C {lab_pin.sym} 2780 600 0 0 {name=l314 sig_type=std_logic lab=VPB}
 N 2820 570 2820 520 {}
-N 2820 630 2820 680 {}
-T {bit 3, 8 units
-~20.0 uA} 2780 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=MCN5 l=2u w=112u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2820 630 2820 710 {}
+C {lab_wire.sym} 2820 680 0 0 {name=l315 sig_type=std_logic lab=DN3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 740 0 0 {name=MSN3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 740 0 0 {name=l316 sig_type=std_logic lab=TB3}
+C {lab_pin.sym} 2820 740 0 1 {name=l317 sig_type=std_logic lab=VDD}
+N 2820 770 2820 900 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=MCN5 l=1u w=696u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3020 600 3020 570 {}
-C {lab_pin.sym} 2980 600 0 0 {name=l70 sig_type=std_logic lab=PG4}
+C {lab_pin.sym} 2980 600 0 0 {name=l318 sig_type=std_logic lab=VPB}
 N 3020 570 3020 520 {}
-N 3020 630 3020 680 {}
-T {bit 4, 16 units
-off at code 14} 2980 700 0 0 0.2 0.2 {}
+N 3020 630 3020 710 {}
+C {lab_wire.sym} 3020 680 0 0 {name=l319 sig_type=std_logic lab=DN4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 740 0 0 {name=MSN4 l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 740 0 0 {name=l320 sig_type=std_logic lab=TB4}
+C {lab_pin.sym} 3020 740 0 1 {name=l321 sig_type=std_logic lab=VDD}
+N 3020 770 3020 900 {}
+T {base, 34 fingers
+~168 uA at tt} 1980 920 0 0 0.2 0.2 {}
+T {bit 0, 6 fingers, ~30 uA
+switch 4u/0.13u} 2180 920 0 0 0.2 0.2 {}
+T {bit 1, 12 fingers, ~59 uA
+switch 8u/0.13u} 2380 920 0 0 0.2 0.2 {}
+T {bit 2, 24 fingers, ~119 uA
+switch 16u/0.13u} 2580 920 0 0 0.2 0.2 {}
+T {bit 3, 48 fingers, ~238 uA
+switch 32u/0.13u} 2780 920 0 0 0.2 0.2 {}
+T {bit 4, 96 fingers, ~475 uA
+switch 64u/0.13u} 2980 920 0 0 0.2 0.2 {}
+T {legs fixed on VPB, switched at the drain: no cs load on the pass gates,
+no charge onto VPB at a code step; <= 50 mV across a switch at code 31} 2000 1000 0 0 0.2 0.2 {}
 N 2020 520 2220 520 {}
 N 2220 520 2420 520 {}
 N 2420 520 2620 520 {}
 N 2620 520 2820 520 {}
 N 2820 520 3020 520 {}
-C {lab_pin.sym} 2020 520 0 0 {name=l71 sig_type=std_logic lab=VDD}
-N 2020 680 2220 680 {}
-N 2220 680 2420 680 {}
-N 2420 680 2620 680 {}
-N 2620 680 2820 680 {}
-N 2820 680 3020 680 {}
-N 3020 680 3220 680 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 780 0 0 {name=MDCN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3220 780 3220 810 {}
-N 3220 680 3220 720 {}
-N 3220 720 3220 750 {}
-N 3180 780 3180 720 {}
-N 3180 720 3220 720 {}
-N 3220 810 3220 840 {}
-C {lab_pin.sym} 3220 840 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {~62 uA at code 14, one finger of MCSN
-sized for matching, it sets the cs/cg ratio} 3320 770 0 0 0.2 0.2 {}
-N 3220 680 3620 680 {}
+C {lab_pin.sym} 2020 520 0 0 {name=l322 sig_type=std_logic lab=VDD}
+N 2020 900 2220 900 {}
+N 2220 900 2420 900 {}
+N 2420 900 2620 900 {}
+N 2620 900 2820 900 {}
+N 2820 900 3020 900 {}
+N 3020 900 3220 900 {}
+N 3220 900 3340 900 {}
+N 3340 900 3460 900 {}
+N 3460 900 3580 900 {}
+N 3580 900 3620 900 {}
+N 3620 680 3620 900 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1000 0 0 {name=MDCN0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3220 900 3220 970 {}
+N 3180 1000 3180 940 {}
+N 3180 940 3220 940 {}
+N 3220 1000 3220 1030 {}
+N 3220 1030 3220 1060 {}
+C {lab_pin.sym} 3220 1060 0 1 {name=l323 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1000 0 0 {name=MDCN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3340 900 3340 970 {}
+N 3300 1000 3300 940 {}
+N 3300 940 3340 940 {}
+N 3340 1000 3340 1030 {}
+N 3340 1030 3340 1060 {}
+C {lab_pin.sym} 3340 1060 0 1 {name=l324 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3440 1000 0 0 {name=MDCN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3460 900 3460 970 {}
+N 3420 1000 3420 940 {}
+N 3420 940 3460 940 {}
+N 3460 1000 3460 1030 {}
+N 3460 1030 3460 1060 {}
+C {lab_pin.sym} 3460 1060 0 1 {name=l325 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3560 1000 0 0 {name=MDCN3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3580 900 3580 970 {}
+N 3540 1000 3540 940 {}
+N 3540 940 3580 940 {}
+N 3580 1000 3580 1030 {}
+N 3580 1030 3580 1060 {}
+C {lab_pin.sym} 3580 1060 0 1 {name=l326 sig_type=std_logic lab=VSS}
+T {~584 uA at code 14, 73 uA a 2u finger as in MCSN
+eight fingers of MCSN as a common-centroid quad,
+for matching against its 48u copy} 3200 1090 0 0 0.2 0.2 {}
 T {VB_BLD} 3800 -200 0 0 0.3 0.3 {}
 N 3840 -60 3900 -60 {}
 N 3900 -60 4060 -60 {}
