@@ -385,78 +385,78 @@ N 3220 80 3460 80 {}
 N 3460 80 3620 80 {}
 C {lab_pin.sym} 3460 140 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {2.4 pF decoupling} 3480 20 0 0 0.2 0.2 {}
-T {VB_CSN mirror, I = I_f (34 + 6 code), a law of its own} 2000 400 0 0 0.3 0.3 {}
-T {I_f ~5 uA, a 7.25u/1u finger on VPB; L 1u for a quarter of the gate area of L 2u
-offset 5.7 codes against the core's 12: the cs current climbs faster with the code (failure 17)} 2000 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MCN0 l=1u w=246.5u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VB_CSN mirror, I = I_f (38 + 6 code), a law of its own} 2000 400 0 0 0.3 0.3 {}
+T {I_f ~3.7 uA, a 5.44u/1u finger on VPB; L 1u for a quarter of the gate area of L 2u
+offset 6.3 codes against the core's 12: the cs current climbs faster with the code (failure 17)} 2000 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MCN0 l=1u w=206.625u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2020 600 2020 570 {}
 C {lab_pin.sym} 1980 600 0 0 {name=l301 sig_type=std_logic lab=VPB}
 N 2020 570 2020 520 {}
 N 2020 630 2020 900 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=MCN1 l=1u w=43.5u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=MCN1 l=1u w=32.625u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 600 2220 570 {}
 C {lab_pin.sym} 2180 600 0 0 {name=l302 sig_type=std_logic lab=VPB}
 N 2220 570 2220 520 {}
 N 2220 630 2220 710 {}
 C {lab_wire.sym} 2220 680 0 0 {name=l303 sig_type=std_logic lab=DN0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 740 0 0 {name=MSN0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 740 0 0 {name=MSN0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 740 0 0 {name=l304 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 2220 740 0 1 {name=l305 sig_type=std_logic lab=VDD}
 N 2220 770 2220 900 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MCN2 l=1u w=87u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MCN2 l=1u w=65.25u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 600 2420 570 {}
 C {lab_pin.sym} 2380 600 0 0 {name=l306 sig_type=std_logic lab=VPB}
 N 2420 570 2420 520 {}
 N 2420 630 2420 710 {}
 C {lab_wire.sym} 2420 680 0 0 {name=l307 sig_type=std_logic lab=DN1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 740 0 0 {name=MSN1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 740 0 0 {name=MSN1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 740 0 0 {name=l308 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 2420 740 0 1 {name=l309 sig_type=std_logic lab=VDD}
 N 2420 770 2420 900 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=MCN3 l=1u w=174u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=MCN3 l=1u w=130.5u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2620 600 2620 570 {}
 C {lab_pin.sym} 2580 600 0 0 {name=l310 sig_type=std_logic lab=VPB}
 N 2620 570 2620 520 {}
 N 2620 630 2620 710 {}
 C {lab_wire.sym} 2620 680 0 0 {name=l311 sig_type=std_logic lab=DN2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 740 0 0 {name=MSN2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 740 0 0 {name=MSN2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 740 0 0 {name=l312 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 2620 740 0 1 {name=l313 sig_type=std_logic lab=VDD}
 N 2620 770 2620 900 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MCN4 l=1u w=348u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MCN4 l=1u w=261u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2820 600 2820 570 {}
 C {lab_pin.sym} 2780 600 0 0 {name=l314 sig_type=std_logic lab=VPB}
 N 2820 570 2820 520 {}
 N 2820 630 2820 710 {}
 C {lab_wire.sym} 2820 680 0 0 {name=l315 sig_type=std_logic lab=DN3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 740 0 0 {name=MSN3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 740 0 0 {name=MSN3 l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 740 0 0 {name=l316 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} 2820 740 0 1 {name=l317 sig_type=std_logic lab=VDD}
 N 2820 770 2820 900 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=MCN5 l=1u w=696u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=MCN5 l=1u w=522u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3020 600 3020 570 {}
 C {lab_pin.sym} 2980 600 0 0 {name=l318 sig_type=std_logic lab=VPB}
 N 3020 570 3020 520 {}
 N 3020 630 3020 710 {}
 C {lab_wire.sym} 3020 680 0 0 {name=l319 sig_type=std_logic lab=DN4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 740 0 0 {name=MSN4 l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 740 0 0 {name=MSN4 l=0.13u w=48u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 740 0 0 {name=l320 sig_type=std_logic lab=TB4}
 C {lab_pin.sym} 3020 740 0 1 {name=l321 sig_type=std_logic lab=VDD}
 N 3020 770 3020 900 {}
-T {base, 34 fingers
-~168 uA at tt} 1980 920 0 0 0.2 0.2 {}
-T {bit 0, 6 fingers, ~30 uA
-switch 4u/0.13u} 2180 920 0 0 0.2 0.2 {}
-T {bit 1, 12 fingers, ~59 uA
-switch 8u/0.13u} 2380 920 0 0 0.2 0.2 {}
-T {bit 2, 24 fingers, ~119 uA
-switch 16u/0.13u} 2580 920 0 0 0.2 0.2 {}
-T {bit 3, 48 fingers, ~238 uA
-switch 32u/0.13u} 2780 920 0 0 0.2 0.2 {}
-T {bit 4, 96 fingers, ~475 uA
-switch 64u/0.13u} 2980 920 0 0 0.2 0.2 {}
+T {base, 38 fingers
+~143 uA at tt} 1980 920 0 0 0.2 0.2 {}
+T {bit 0, 6 fingers, ~22 uA
+switch 3u/0.13u} 2180 920 0 0 0.2 0.2 {}
+T {bit 1, 12 fingers, ~45 uA
+switch 6u/0.13u} 2380 920 0 0 0.2 0.2 {}
+T {bit 2, 24 fingers, ~90 uA
+switch 12u/0.13u} 2580 920 0 0 0.2 0.2 {}
+T {bit 3, 48 fingers, ~180 uA
+switch 24u/0.13u} 2780 920 0 0 0.2 0.2 {}
+T {bit 4, 96 fingers, ~359 uA
+switch 48u/0.13u} 2980 920 0 0 0.2 0.2 {}
 T {legs fixed on VPB, switched at the drain: no cs load on the pass gates,
-no charge onto VPB at a code step; <= 50 mV across a switch at code 31} 2000 1000 0 0 0.2 0.2 {}
+no charge onto VPB at a code step; ~0.1 V across a switch, legs keep >= 0.3 V} 2000 1000 0 0 0.2 0.2 {}
 N 2020 520 2220 520 {}
 N 2220 520 2420 520 {}
 N 2420 520 2620 520 {}
@@ -495,16 +495,10 @@ N 3420 940 3460 940 {}
 N 3460 1000 3460 1030 {}
 N 3460 1030 3460 1060 {}
 C {lab_pin.sym} 3460 1060 0 1 {name=l325 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3560 1000 0 0 {name=MDCN3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3580 900 3580 970 {}
-N 3540 1000 3540 940 {}
-N 3540 940 3580 940 {}
-N 3580 1000 3580 1030 {}
-N 3580 1030 3580 1060 {}
-C {lab_pin.sym} 3580 1060 0 1 {name=l326 sig_type=std_logic lab=VSS}
-T {~584 uA at code 14, 73 uA a 2u finger as in MCSN
-eight fingers of MCSN as a common-centroid quad,
-for matching against its 48u copy} 3200 1090 0 0 0.2 0.2 {}
+T {~434 uA at code 13, 72 uA a 2u finger as in MCSN
+six fingers of MCSN as three devices, each its own gate,
+for matching against its 48u copy; not eight, as the legs'
+gate area on VPB then slows start-up at IREF 5 uA past 5 us} 3200 1090 0 0 0.2 0.2 {}
 T {VB_BLD} 3800 -200 0 0 0.3 0.3 {}
 N 3840 -60 3900 -60 {}
 N 3900 -60 4060 -60 {}
