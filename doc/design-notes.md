@@ -264,6 +264,54 @@ Run M1: `make linearity` (2026-12-24, model fitted on the extracted core).
     while the clock ran, so a model that never read its file hung the run. Fix: `ready` is
     checked 1 ns after start and a missing one stops the run with a message.
 
+26. **One trim at test did not hold over temperature** (plan review T1). The constant-gm
+    core of 2 um devices made the gm of long devices constant, so its current rose ~60 %
+    from -20 to 85 C, while the 0.13 um M_CG needs far less: on the same ss die the trim
+    found code 24 cold and 14 hot, and code 18 found at 27 C and 1.2 V, held at slow_hot,
+    gave Re(Zin) 42.9 ohm and NF 5.51 dB (rf_held, before the fix). Fix: the core's own
+    devices are 0.13 um like M_CG, at its current density, self-cascoded (attempts K1 to K3
+    below); the codes at slow_cold and slow_hot are now 18 and 17.
+27. **A stacked cascode at 1.08 V** (attempt K1). 0.13 um MN1 and MN2 under the old stacked
+    cascode put node A near 1.0 V at 1.08 V, so MP2 and MN4 went into triode. Fix: the
+    cascodes take the core's own gate voltage (self-cascode).
+28. **Mismatch of a short-channel core** (attempt K2). With K = 4 and a 1 um MN1 the core
+    current's sigma was 17 %: 30 samples spread the codes 10 to 31 at slow_cold, three at
+    the top code. The kit's mismatch model draws a fixed length spread on every device, so
+    width alone buys little at 0.13 um. Fix: K = 16, a 2 um MN1 and twice the core current
+    (sigma 6.3 %).
+29. **The supply ramp started the new core on its own.** Without IREF the 0.13 um core
+    started from the ramp at tt, slow_hot and fast_hot, so the planted start-up fault was
+    no longer caught there. Fix: 1 pF (CVN) on VN. Leakage still starts it at fast_hot
+    within about 1 us with the fault applied; the startup row catches the fault at the
+    other corners.
+30. **Slow pass gates behind larger CS legs** (attempt C1). Four times the leg current on
+    the shared trim pass gates took start-up to 7.3 us (9.3 us with IREF late) and
+    trim_step_up to 0.936: the weak pass gates at slow_cold charge four times the gate area.
+    Fix: the CS legs' gates sit on VPB and each bit leg is switched at its drain (MSN0..4),
+    and the legs are 1 um long.
+31. **The bias lines' resistance** (plan review T2). 0.4 um Metal4 from the core's edge to
+    the gate bars of M_SRC, M_CG and M_BLD, 60 to 79 ohm, was the only path to the bias
+    generator's decoupling, and the capacitance-only extraction dropped it. Fix: 2.65 pF
+    MIMs on VG_CG, VB_CS and VB_BLD beside the gate bars (in the place of one supply MIM),
+    the lines 4 um wide on Metal4, Metal5 and TopMetal1. The rf_wires bench puts the drawn
+    resistance back between the bias and the core.
+32. **Supply drops inside the core.** An RC extraction showed VDD 43 mV low and VSS 30 mV
+    high at tt, mostly through single via1 cuts on the resistor heads and small stacks on
+    the CS sources. Fix: rows of vias on every resistor head, wide source straps, VDD on
+    8 um TopMetal2 and VSS on 9 um TopMetal1 (10 and 9.5 mV left).
+33. **Wire resistance on the RF path.** The same RC extraction read untrimmed Re(Zin)
+    52.6 ohm against 45.6 ohm, code 30 at tt, NF 6.20 dB at slow_hot and balance -2.61 dB
+    at fast_hot: X had 9.3 ohm from C_IN to the M_CG sources (one via2 cut a column), CGD
+    12.7 ohm to C_A, R2's wiring 50 ohm on its 195 ohm. Fix: via arrays on every column,
+    X and CGD on TopMetal1 bars straight into C_IN and C_A, R2 and R1 cut through (X
+    0.65 ohm). The capacitance added on X, GN and GP costs 0.08 to 0.20 dB of gain on
+    the capacitance-only extraction. signoff/lentacal_rc.toml now judges the rf rows on the
+    RC extraction.
+34. **The core row's capacitance read 24 fF high.** benches/core.sp held VB_BLD at the old
+    bleed's 0.831 V below VDD (13.5 fF) and read RFIN against an ideal VSS, where the rf
+    bench reads it through the downbonds (22 fF). Fix: the bench takes the bias generator's
+    outputs and the downbonds of benches/env.sp.
+
 ## Gain
 
 The gain row (at least 10 dB at every corner, extracted) and the function rows are not
