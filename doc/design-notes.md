@@ -370,6 +370,42 @@ drain at VB_BLD = 0.21 V there, so the sink must take its gate from elsewhere.
 At fast_hot the M_CG and M_BLD margins add to about 5 mV whatever the R1 drop, so no bias
 change gives both devices 50 mV there; at slow_hot M_SRC stays at 0 mV in every attempt.
 
+## Attempts on the third round's findings
+
+Runs K1 to K3 (the bias core's temperature law) and C1 to C5 (the CS legs) are scratch
+copies of the tree with lentacal_bias changed, `signoff sim ... rf rf_held` on the
+extracted core at the four corners, the start-up decks, and 30 samples where the line says
+so, 2026-12-24. K3 and C5 are in the tree; the others are not kept.
+
+One trim at test (T1). Codes found at tt / slow_cold / slow_hot / fast_hot; held is the code
+found at 27 C and 1.2 V, run at slow_cold, slow_hot and fast_hot.
+
+| attempt | change | codes | held: Re(Zin), NF, balance | result |
+|---|---|---|---|---|
+| before | 2 um core, K = 4 | 13 / 24 / 14 / 5 | 49.3 ohm, 4.39 dB; 42.9 ohm, 5.51 dB; 43.2 ohm, 5.40 dB | the held rows fail at slow_hot and fast_hot |
+| K1 | MN1, MN2 at 0.13 um (0.85 and 3.4 um, K = 4) in the old stacked cascode | 11 / 26 / 19 / 7 | 50.9 ohm, 4.42 dB, +0.29 dB; 47.5 ohm, 5.43 dB, +0.48 dB; 45.8 ohm, 5.43 dB, -0.45 dB | node A near 1.0 V at 1.08 V, MP2 and MN4 in triode (failure 27) |
+| K2 | self-cascoded core, K = 4, MN1 1 um | 13 / 19 / 18 / 8 | 46.7 ohm, 4.35 dB, +0.49 dB; 46.3 ohm, 5.43 dB, +0.47 dB; 46.1 ohm, 5.44 dB, -0.44 dB | the law holds, but the core current's sigma is 17 % (failure 28) |
+| K3, kept | K = 16, MN1 2 um at 18.5 uA/um, MN4 twice MN3, twice the core current, CVN 1 pF | 13 / 19 / 18 / 8 | 46.9 ohm, 4.35 dB, +0.48 dB; 46.0 ohm, 5.43 dB, +0.47 dB; 45.4 ohm, 5.43 dB, -0.46 dB | sigma 6.3 %; codes -20 / 27 / 85 C: 19 / 19 / 18 at ss, 13 / 13 / 13 at tt, 8 / 8 / 8 at ff |
+
+Balance at every corner and under mismatch (T3), on the tree before K3 (codes 13 / 24 / 14 / 5);
+balance at tt / slow_cold / slow_hot / fast_hot, nominal.
+
+| attempt | change | balance | result |
+|---|---|---|---|
+| before | CS legs on the CG law, one 2 um diode finger | -0.07, +0.37, +0.29, -0.67 dB | fast_hot 30 samples -1.29 to -0.13 dB, 5 outside; NF to 5.53 dB |
+| C1 | B3's law (10.3 + 1.18 code), a four-finger diode, legs four times wider at L 2u on the trim pass gates | -0.19, +0.12, +0.20, -0.53 dB | start-up 7.3 us, 9.3 us with IREF late, trim_step_up 0.936 (failure 30) |
+| C2 | legs at L 1u, still on the pass gates | -0.18, +0.16, +0.18, -0.51 dB | start-up late 4.81 us; fast_hot samples -0.91 to -0.14 dB, NF to 5.53 dB, 5 of 30 out |
+| C3 | legs on VPB, switched at the drain (MSN0..4), four-finger diode | | start-up 1.55 us, late 3.59 us; fast_hot NF to 5.54 dB, 5 of 30 out |
+| C4 | an eight-finger diode, as one device or as four | | fast_hot sigma 0.166 and 0.149 dB over 100 samples against 0.184 dB with four fingers; IREF 5 uA late start-up 5.03 us |
+| C5, kept | six fingers in three devices (MDCN0..2), legs scaled, law I_f (38 + 6 code) | -0.33, -0.05, +0.09, -0.41 dB | fast_hot sigma 0.157 dB over 100 samples, none out; NF at fast_hot 5.45 dB, over the plan's 5.4 dB |
+
+A CS diode at L 0.2 to 0.39 um made the spread of I_CS/I_CG over the corners 1.6 times
+worse. With the diode width set at each corner to hold I_CS/I_CG at 0.98 (a test, not a
+design), fast_hot still read -0.40 dB on the schematic: what remains is the gm/I of the two
+stages at fast_hot, which the CS bias cannot follow without NF. The crossings with wcs
+passives at ff read worse with C5's steeper law than with the old one (-1.46 against
+-1.00 dB at 1.32 V, 85 C), because the supply, not the code, moves the CS current there.
+
 ## Where the cells differ from the plan
 
 - C_IN is 8.4 pF, not ~15 pF (failure 18).
