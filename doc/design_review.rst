@@ -1,12 +1,13 @@
 Design review
 =============
 
-The findings of the two reviews of the plan, each with its fix and what guards it now.
+The findings of the reviews of the plan, each with its fix and what guards it now.
 "Run" is ``signoff run signoff/lentacal.toml``, which CI makes on every landing.
 The first round (R1 to R8) was done by reading and hand calculation, the second
 review of the plan (S1 to S3) on the shortest bench that shows each case, and the
 second round (D1 to D8) on the first circuit's operating points, crossings and
-mismatch samples. Figures are from the runs named in design-notes.md.
+mismatch samples, and the third round (G1, T1 to T5) on the drawn and extracted core as the
+SoC uses it. Figures are from the runs named in design-notes.md.
 
 First round
 -----------
@@ -141,3 +142,72 @@ Second round
      - major
      - I_T = I_unit (12 + code), spanning 3.6; start-up liveness threshold moved to 0.3 mA
      - rf prints the code at every corner, crossing and on the extracted core; trim row; rows trim_step_up and trim_step_back (code 0 to 31 and back while running); tests/startup_post.test
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - guarded by
+   * - G1
+     - the gain row is out of reach with these four blocks at 1.08 V (9.69 dB at tt, 8.79 dB at slow_hot, extracted)
+     - major
+     - the bleed and its bias diode at L 0.25 um with 1.5 times the degeneration (M_CG in saturation at every corner); the gain, function and function_typical rows name their attempts' records (doc/attempts/gain-\*.md) with the ceiling analysis
+     - the gain and function rows stay printed as unmet with their best figure; pending rows with the records; the window bench (make datasheet) shows gain and S11 against the trim target
+   * - T1
+     - one trim at test did not hold over temperature (code 24 cold, 14 hot on one ss die; the code found at 27 C held at slow_hot gave 42.9 ohm)
+     - blocking
+     - the constant-gm core of 0.13 um devices at M_CG's density, self-cascoded, K = 16, so its current follows M_CG's gm (failures 26 to 29)
+     - rf_held rows held_trim, held_nf, held_balance_amp, held_balance_phase at slow_cold, slow_hot and fast_hot; the held code at the seven crossings (make crossings)
+   * - T2
+     - the RF bias lines (60 to 79 ohm of Metal4) were decoupled only outside the core, and the capacitance-only extraction dropped their resistance
+     - blocking
+     - 2.65 pF MIMs on VG_CG, VB_CS and VB_BLD beside the gate bars; the lines 4 um wide on Metal4, Metal5 and TopMetal1; supply buses on the top metals; the RF path's wiring redrawn against an RC extraction (failures 31 to 33)
+     - rf_wires rows wires_trim, wires_nf, wires_balance_amp and wires_balance_phase at every corner, with the line resistances computed from layout/bias_lines.tcl by tcl/wires.tcl (tests/wires.test); signoff/lentacal_rc.toml (the rf rows on the RC extraction); rfmode = 1 measured on the schematic (design notes, Gate resistance), pending
+   * - T3
+     - the balance and NF passed only because mismatch ran at typical (15 of 30 fast_hot samples outside 1 dB)
+     - major
+     - CS legs on a law of their own (I_f (38 + 6 code)), switched at the drain, into a six-finger diode in three devices (attempts C1 to C5)
+     - rows balance_amp_samples_corners, balance_phase_samples_corners and nf_samples_corners: 30 samples at slow_cold, slow_hot and fast_hot; the planted CS bias fault, regenerated against the three-device diode
+   * - T4
+     - the model's cubic was fitted from tones read before the CS gate networks settle, and its IIP3 was never compared with a transistor run
+     - major
+     - the fit's tones read after 200 ns; a settled two-tone transient of the whole amplifier
+     - not built yet: pending (model_im3), with the whole IP drawn
+   * - T5
+     - start-up was run at IREF 10 uA only
+     - major
+     - IREF in the start-up grid
+     - rows startup_iref and startup_late_iref (IREF 5 and 20 uA, ramps of 100 ns and 10 us, codes 0 and 31, on time and 2 us late, every corner)
+
+The round's notes, not counted among the faults:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - note
+     - what was done
+   * - the pad model's 100 fF holds the pad ring's ESD pair; the datasheet must give the pad-plus-ESD capacitance that the match tolerates
+     - not built yet: pending (pad_budget)
+   * - no power-down
+     - not built yet: pending (enable)
+   * - the RF devices use rfmode = 0
+     - measured on the schematic with the kit's RF model (design notes, Gate resistance): NF moves far more than the 0.02 to 0.05 dB estimated; pending (rfmode)
+   * - the datasheet's "interleaved fingers" is not what the script draws
+     - removed from the datasheet; each device is one multi-finger array
+   * - R1's units are ~15 % contact resistance against ~0.3 % for RV
+     - measured by benches/resistors.sp at -20, 27 and 85 C, with the R1 drop at those temperatures (design notes, R1 and RV over temperature)
+   * - the core's own c_rfin row read 687.5 fF against 663.5 fF in the whole amplifier
+     - cause found and the bench mended (failure 34): both now read the same quantity
+   * - the trim step read differently in three places
+     - one figure from one run (the sweep of make datasheet) in every document
+   * - the datasheet did not say where and at what temperature the trim is run on silicon
+     - datasheet, Trim procedure
+
