@@ -21,11 +21,24 @@ namespace eval ::datasheet {
         balance_phase_corners "output phase balance" extracted
         balance_amp "amplitude balance, 30 mismatch samples, tt" extracted
         balance_phase "phase balance, 30 mismatch samples, tt" extracted
+        balance_amp_samples_corners "amplitude balance, 30 mismatch samples at slow_cold, slow_hot, fast_hot" extracted
+        balance_phase_samples_corners "phase balance, 30 mismatch samples at slow_cold, slow_hot, fast_hot" extracted
+        nf_samples_corners "noise figure, 30 mismatch samples at slow_cold, slow_hot, fast_hot" extracted
         trim "Re(Zin) after trim" extracted
         trim_schematic "Re(Zin) after trim" schematic
+        held_trim "Re(Zin), code found at 27 C and 1.2 V held at slow_cold, slow_hot, fast_hot" extracted
+        held_nf "noise figure, held code" extracted
+        held_balance_amp "amplitude balance, held code" extracted
+        held_balance_phase "phase balance, held code" extracted
+        wires_trim "Re(Zin) after trim, drawn bias lines' resistance" extracted
+        wires_nf "noise figure, drawn bias lines' resistance" extracted
+        wires_balance_amp "amplitude balance, drawn bias lines' resistance" extracted
+        wires_balance_phase "phase balance, drawn bias lines' resistance" extracted
         idd "supply current, tt" extracted
         startup "start-up, 100 ns and 10 us ramps, codes 0 and 31" schematic
         startup_late "start-up with IREF 2 us late" schematic
+        startup_iref "start-up at IREF 5 and 20 uA" schematic
+        startup_late_iref "start-up at IREF 5 and 20 uA, 2 us late" schematic
         trim_step_up "current after the code steps 0 to 31, against its operating point" schematic
         trim_step_back "current after the code steps 31 to 0, against its operating point" schematic
         iref_shift "core current change, IREF 5 to 20 uA" schematic
@@ -45,16 +58,48 @@ proc ::datasheet::slurp {path} {
 proc ::datasheet::spit {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
 
 # a whitespace table with a header line, as columns by name
-proc ::datasheet::columns {path} {
+# a "-" field stands for no value where blanks are allowed
+proc ::datasheet::columns {path {blanks 0}} {
     set lines [lmap line [split [string trim [slurp $path]] \n] {string trim $line}]
     set names [lindex $lines 0]
     set data [dict create]
     foreach name $names { dict set data $name {} }
     foreach line [lrange $lines 1 end] {
         if {[llength $line] != [llength $names]} { error "$path: '$line' has [llength $line] fields, not [llength $names]" }
-        foreach name $names value $line { dict lappend data $name [::measure::num $value "$path $name"] }
+        foreach name $names value $line {
+            if {$blanks && $value eq "-"} { dict lappend data $name - ; continue }
+            dict lappend data $name [::measure::num $value "$path $name"]
+        }
     }
     return $data
+}
+
+# figures printed by signoff sim, as "corner,bench.name"; the corner may carry
+# its at-values ("tt temp=-20.0")
+proc ::datasheet::figures {log} {
+    set got [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^([a-z_]+) ([a-z_]+(?: [a-z]+=[^:]+)?): (.*)$} $line -> bench corner rest]} continue
+        if {[string match "*mismatch*" $corner]} continue
+        foreach pair [split $rest ,] {
+            if {![regexp {^\s*(\S+)=(\S+)\s*$} $pair -> k v]} { error "garbled figure in '$line'" }
+            dict set got $corner,$bench.$k [::measure::num $v "$bench $k at $corner"]
+        }
+    }
+    return $got
+}
+
+# steps of re(zin) between neighbouring codes from lo to hi
+proc ::datasheet::trim_steps {codes rezin lo hi} {
+    set steps {}
+    foreach c $codes r $rezin { dict set by [expr {int($c)}] $r }
+    for {set c $lo} {$c < $hi} {incr c} {
+        if {![dict exists $by $c] || ![dict exists $by [expr {$c + 1}]]} { error "no Re(Zin) at code $c or [expr {$c + 1}]" }
+        set step [expr {[dict get $by $c] - [dict get $by [expr {$c + 1}]]}]
+        if {$step <= 0} { error "Re(Zin) does not fall from code $c to [expr {$c + 1}]" }
+        lappend steps $step
+    }
+    return $steps
 }
 
 proc ::datasheet::pairs {xs ys {scale 1.0}} {
@@ -146,6 +191,9 @@ proc ::datasheet::main {} {
     set config [scratch_config]
     run "signoff sim $config sweep --corner [join $corners ,] --samples 0"
     set gamma [run "signoff sim $config gamma --corner tt --samples 0"]
+    set held [figures [run "signoff sim $config rf rf_held --corner [join $corners ,] --samples 0"]]
+    run "signoff sim $config window --corner tt,slow_hot --samples 0"
+    set resistors [figures [run "signoff sim $config resistors --corner tt --at temp=-20,27,85 --samples 0"]]
 
     # curves at the corners
     foreach name {s11 nf gain codes} { set series($name) {} }
@@ -199,7 +247,64 @@ proc ::datasheet::main {} {
         -series [list [list fundamental black [pairs $pin [dict get $line pout_dbm]] both] \
                      [list IM3 blue [pairs $pin $im3] both] \
                      [list "fundamental, extrapolated" black $linear dash] [list "IM3, extrapolated" blue $third dash]]
+    # the price of the window
+    set wtable "| target | corner | code | Re(Zin) | gain | NF | S11, worst | balance |\n|---|---|---|---|---|---|---|---|\n"
+    set wseries {}
+    foreach corner {tt slow_hot} {
+        set w [columns [file join build signoff lentacal.sim.window spec window $corner window.txt] 1]
+        set colour [dict get $colours $corner]
+        set gain {}; set nf {}
+        foreach t [dict get $w target_ohm] c [dict get $w code] r [dict get $w rezin_ohm] g [dict get $w av_db] \
+                n [dict get $w nf_db] s11 [dict get $w s11_max_db] b [dict get $w bal_amp_db] {
+            set t [expr {int($t)}]
+            if {$c eq "-"} {
+                append wtable "| $t ohm | $corner | past code 31 | | | | | |\n"
+                continue
+            }
+            append wtable "| $t ohm | $corner | [expr {int($c)}] | [format %.1f $r] ohm | [format %.2f $g] dB | [format %.2f $n] dB | [format %.1f $s11] dB | [format %+.2f $b] dB |\n"
+            lappend gain $t $g
+            lappend nf $t $n
+        }
+        lappend wseries [list "gain, $corner" $colour $gain both] [list "NF, $corner" $colour $nf dash]
+    }
+    ::plot::chart [file join $plots window.png] -title "Gain and NF against the trim target" -xlabel "trim target (ohm)" \
+        -ylabel "dB" -xrange {40 50} -yrange {4 11.5} -hlines {{10 "gain limit" red} {5.5 "NF limit" red}} \
+        -vlines {{45 "" grey} {46 "target" grey}} -series $wseries
+    document_replace $sheet "<!-- window: written by tcl/datasheet.tcl -->" "<!-- end of window -->" $wtable
     puts "wrote the plots in $plots"
+
+    # the held code
+    set htable "| corner | Re(Zin) at code 14 | code found there | Re(Zin) trimmed | held code | Re(Zin), held | NF, held | balance, held | S11, held |\n|---|---|---|---|---|---|---|---|---|\n"
+    foreach corner $corners {
+        foreach key {rf.rezin_untrimmed_ohm rf.rezin_ohm rf.code rf_held.held_code rf_held.rezin_ohm rf_held.nf_db rf_held.bal_amp_db rf_held.bal_phase_deg rf_held.s11_max_db} {
+            if {![dict exists $held $corner,$key]} { error "the rf and rf_held run printed no $key at $corner" }
+        }
+        append htable "| $corner | [format %.1f [dict get $held $corner,rf.rezin_untrimmed_ohm]] ohm | [expr {int([dict get $held $corner,rf.code])}] |\
+            [format %.1f [dict get $held $corner,rf.rezin_ohm]] ohm | [expr {int([dict get $held $corner,rf_held.held_code])}] |\
+            [format %.1f [dict get $held $corner,rf_held.rezin_ohm]] ohm | [format %.2f [dict get $held $corner,rf_held.nf_db]] dB |\
+            [format %+.2f [dict get $held $corner,rf_held.bal_amp_db]] dB, [format %+.1f [dict get $held $corner,rf_held.bal_phase_deg]] deg |\
+            [format %.1f [dict get $held $corner,rf_held.s11_max_db]] dB |\n"
+    }
+    document_replace $sheet "<!-- held: written by tcl/datasheet.tcl -->" "<!-- end of held -->" $htable
+
+    # trim step over the codes the corners use
+    set steps {}
+    foreach corner $corners {
+        set codes [columns [file join build signoff lentacal.sim.sweep spec sweep $corner sweep_codes.txt]]
+        lappend steps {*}[trim_steps [dict get $codes code] [dict get $codes rezin_ohm] 4 27]
+    }
+    set step_text "Re(Zin) falls by [format %.2f [::tcl::mathfunc::min {*}$steps]] to [format %.2f [::tcl::mathfunc::max {*}$steps]] ohm a code over codes 4 to 27 at the four corners (run D2, extracted core)."
+    document_replace $sheet "<!-- step: written by tcl/datasheet.tcl -->" "<!-- end of step -->" $step_text
+
+    # r1 and rv over temperature
+    set rtable "| temperature | R1 unit | its contacts | RV | its contacts | R1 unit / RV |\n|---|---|---|---|---|---|\n"
+    foreach temp {-20.0 27.0 85.0} {
+        set k "tt temp=$temp"
+        append rtable "| [expr {int($temp)}] C | [format %.1f [dict get $resistors $k,resistors.r1_unit_ohm]] ohm |\
+            [format %.1f [dict get $resistors $k,resistors.r1_contact_pct]] % | [format %.2f [dict get $resistors $k,resistors.rv_kohm]] kohm |\
+            [format %.2f [dict get $resistors $k,resistors.rv_contact_pct]] % | [format %.1f [dict get $resistors $k,resistors.r1_over_rv_ppm]] ppm |\n"
+    }
+    document_replace $sheet "<!-- resistors: written by tcl/datasheet.tcl -->" "<!-- end of resistors -->" $rtable
 
     # linearity at each corner
     set table "| corner | P1dB, input | IIP3, input per tone |\n|---|---|---|\n"
@@ -214,9 +319,9 @@ proc ::datasheet::main {} {
     document_replace $sheet "<!-- linearity: written by tcl/datasheet.tcl -->" "<!-- end of linearity -->" $table
 
     # electrical characteristics
-    set stamp "Run S3: `signoff run signoff/lentacal.toml` ([clock format [file mtime $csv] -format %Y-%m-%d -gmt 1]); the curves and the gamma table are from run D1 (`make datasheet`)."
+    set stamp "Run S4: `signoff run signoff/lentacal.toml` ([clock format [file mtime $csv] -format %Y-%m-%d -gmt 1]); the curves and the tables below it are from run D2 (`make datasheet`)."
     document_replace $sheet "<!-- characteristics: written by tcl/datasheet.tcl -->" "<!-- end of characteristics -->" \
-        "$stamp\n\n[table $csv S3]"
+        "$stamp\n\n[table $csv S4]"
     set figures {}
     foreach name {gamma_csn gamma_csp gamma_cg} {
         if {![regexp "$name=(\[-0-9.eE+]+)" $gamma -> value]} { error "the gamma bench printed no $name" }

@@ -61,5 +61,42 @@ test table-garbled {a value that is not a number fails} -body {
     ::datasheet::table $csv S9 {nf "noise figure" extracted}
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# figures printed by signoff sim
+
+test figures-known {figures by corner and bench, signs kept, mismatch summaries and rows left out} -body {
+    set log "rf tt: code=12, rezin_ohm=46.02, bal_amp_db=-0.33676\nrf_held fast_hot: held_code=8, nf_db=5.413\nrf fast_hot mismatch: code=5..9(sigma 1.14), nf_db=5.38..5.50(sigma 0.03)\nresistors tt temp=-20.0: r1_unit_ohm=229.02\nrow nf, met on the schematic: 4.8 dB (at most 5.5) at tt\nNot a sign-off.\n"
+    set d [::datasheet::figures $log]
+    list [dict get $d tt,rf.code] [dict get $d tt,rf.bal_amp_db] [dict get $d fast_hot,rf_held.held_code] \
+        [dict get $d fast_hot,rf_held.nf_db] [dict get $d {tt temp=-20.0,resistors.r1_unit_ohm}] [dict size $d]
+} -result {12.0 -0.33676 8.0 5.413 229.02 6}
+
+test figures-failed-run {a run that printed a failure in place of its figures fails} -body {
+    ::datasheet::figures "window slow_cold: the command of bench window exited with 1: \"error\"\n"
+} -returnCodes error -match glob -result {*garbled figure*}
+
+test figures-garbled-value {a figure that is not a number fails} -body {
+    ::datasheet::figures "rf tt: code=12, nf_db=4.8dB\n"
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test trim-steps-known {the steps between neighbouring codes, in both orders of the file} -body {
+    set a [::datasheet::trim_steps {0 1 2 3} {50.0 49.0 47.5 47.0} 0 3]
+    set b [::datasheet::trim_steps {3 2 1 0} {47.0 47.5 49.0 50.0} 1 3]
+    list $a $b
+} -result {{1.0 1.5 0.5} {1.5 0.5}}
+
+test trim-steps-rising {a code that raises Re(Zin) fails} -body {
+    ::datasheet::trim_steps {0 1 2} {50.0 49.0 49.5} 0 2
+} -returnCodes error -match glob -result {*does not fall from code 1 to 2*}
+
+test trim-steps-missing {a code missing from the sweep fails} -body {
+    ::datasheet::trim_steps {0 1 3} {50.0 49.0 47.0} 0 3
+} -returnCodes error -match glob -result {*no Re(Zin) at code 1 or 2*}
+
+test columns-blanks {a "-" field is kept only where blanks are allowed} -body {
+    set path [write window.txt "target_ohm code av_db\n40 - -\n41 31 10.39\n"]
+    set d [::datasheet::columns $path 1]
+    list [dict get $d code] [dict get $d av_db] [catch {::datasheet::columns $path}]
+} -result {{- 31.0} {- 10.39} 1}
+
 file delete -force $tmpdir
 cleanupTests

@@ -140,14 +140,12 @@ power on the extracted core. The two-tone IIP3 and the 1 dB compression point fr
 
 ## Trim procedure
 
-The trim sets every current of the bias generator to I_unit (12 + code). Re(Zin) at the die
-pad falls as the code rises, by 0.3 to 1.2 ohm a step at tt. tcl/trim.tcl holds the
-procedure (::trim::search), which takes a command that returns Re(Zin) at a given code.
-Every bench that needs a code runs it on the netlist that it is given, one short .ac run
-per trial code, as it would run on silicon against a measurement of Re(Zin):
-
-`signoff sim signoff/lentacal.toml rf --corner tt` runs it at one corner and prints the
-code and Re(Zin) found. The steps:
+The trim sets every current of the CG bias to I_unit (12 + code), and the CS legs to a law
+of their own, I_f (38 + 6 code). <!-- step: written by tcl/datasheet.tcl -->
+<!-- end of step --> tcl/trim.tcl holds the procedure (::trim::search), which takes a command
+that returns Re(Zin) at a given code. Every bench that needs a code runs it on the netlist
+that it is given, one short .ac run per trial code, as it would run on silicon against a
+measurement of Re(Zin):
 
 1. Measure Re(Zin) at 2.44 GHz at the pad.
 2. Search the five bits from the MSB by successive approximation: a bit is kept when
@@ -159,17 +157,7 @@ code and Re(Zin) found. The steps:
 
 The target sits 4 ohm under the window's centre. The gain rises as Re(Zin) falls, and the
 match lies close to the wall set by the capacitance at RFIN, so the lower target buys gain
-while a step of at most 1.2 ohm still lands inside 45 ohm.
-
-| corner | code, extracted | Re(Zin) at code 14 | error before trim | Re(Zin) after trim | error after trim |
-|---|---|---|---|---|---|
-| tt | 14 | 45.8 ohm | -0.2 ohm | 45.8 ohm | -0.2 ohm |
-| slow_cold | 25 | 52.0 ohm | +6.0 ohm | 45.8 ohm | -0.2 ohm |
-| slow_hot | 13 | 45.3 ohm | -0.7 ohm | 46.3 ohm | +0.3 ohm |
-| fast_hot | 5 | 40.7 ohm | -5.3 ohm | 46.4 ohm | +0.4 ohm |
-
-Errors are against the 46 ohm target (run S3, extracted core). The whole code range spans
-58.1 to 38.3 ohm at tt.
+while the largest step still lands inside 45 ohm.
 
 The procedure stops with one of these errors, and no code is written:
 
@@ -178,6 +166,39 @@ The procedure stops with one of these errors, and no code is written:
 | `no code lands in 45 to 55 ohm: best code C gives R ohm` | the capacitance at RFIN or the resistor spread is beyond the trim range |
 | `Re(Zin) does not fall with the code: code A gives R ohm, code B gives S ohm` | a trim bit or the bias generator is broken |
 | `Re(Zin) at code C is not a finite number` | the measurement failed |
+
+### One trim at production test
+
+The code is found once, at production test, at 27 C and 1.2 V, and held from -20 to 85 C
+and 1.08 to 1.32 V. The bias generator's core is built of 0.13 um devices at M_CG's current
+density, so its current follows the gm of M_CG over temperature and the code found at 27 C
+still holds the match hot and cold. The table gives, at each corner, the code that the
+procedure would find there and the figures with the code found at 27 C and 1.2 V on the
+same process and resistor corner (the rf_held bench, extracted core):
+
+<!-- held: written by tcl/datasheet.tcl -->
+<!-- end of held -->
+
+On silicon, Re(Zin) is taken from S11 measured at the package pin at 2.44 GHz and
+de-embedded to the die pad through the package and bond-wire model, with the part at
+27 C and 1.2 V. The code found moves by at most one over -20 to 85 C (rf_held), so the
+test temperature is not critical. Over a code the match moves by the step above, so the measurement must
+resolve Re(Zin) to about a quarter of the smallest step, 0.15 ohm: at 46 ohm that is a
+reflection coefficient resolved to about 0.0015 (-56 dB), which needs a calibrated
+network analyser and the fixture's own de-embedding. The search needs at most seven
+measurements. No temperature offset is applied in use: the code is written once after
+reset and left.
+
+### The price of the window
+
+The trim aims at 46 ohm. Aimed lower, gm_CG rises with the code, and with it the gain, until
+the stack runs out of headroom at the slow corners; S11 and the margin to the window's
+45 ohm floor pay for it (the window bench, run D2, extracted core):
+
+<!-- window: written by tcl/datasheet.tcl -->
+<!-- end of window -->
+
+![gain and NF against the trim target](plots/window.png)
 
 ## Start-up and IREF
 
@@ -277,4 +298,10 @@ and the load resistors.
 -25 and +25 %. Without trim, Re(Zin) at code 14 would lie between 40.7 and 52.0 ohm over the
 corners. The trim takes Re(Zin) to within 0.4 ohm of its
 target, and R1, R2 and RV are units of the same rppd sheet, so the output ratio and the R1
-drop follow ratios rather than absolute values.
+drop follow ratios rather than absolute values. R1's units are short (2 x 1.5 um), so a
+sixth of their resistance is contact, whose temperature coefficient (-950 ppm/K) cancels
+the sheet's (+170 ppm/K); RV is long and narrow and follows the sheet. The ratio R1/RV, and
+with it the R1 drop at a given V_SG, moves by -1.8 % from -20 to 85 C (run D2, tt):
+
+<!-- resistors: written by tcl/datasheet.tcl -->
+<!-- end of resistors -->
