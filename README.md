@@ -128,7 +128,8 @@ signoff/lentacal.toml today; signoff/lentacal_core.toml ends SIGNOFF PASS.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/lentacal.toml | models | the locked limits (signoff/lentacal.limits.toml, unchanged): rf, tone and model on the extracted lentacal_core and the bias schematic at every corner, rf over 30 mismatch samples; startup, startup_late, trim_step, outdc and bias decks; rf_schematic for the trim on schematic transistors; the planted start-up fault and the planted CS bias fault (the nf row must fail) |
+| signoff/lentacal.toml | models | the locked limits (signoff/lentacal.limits.toml, unchanged): rf, tone and model on the extracted lentacal_core and the bias schematic at every corner, rf over 30 mismatch samples at each corner; rf_held (the code found at 27 C and 1.2 V, held at the corner); rf_wires (the drawn bias lines' resistance between the bias and the core); startup and startup_late at IREF 5, 10 and 20 uA, trim_step, outdc and bias decks; rf_schematic for the trim on schematic transistors; the planted start-up fault and the planted CS bias fault (the nf row must fail) |
+| signoff/lentacal_rc.toml | models | rows of the project's own: the rf rows on lentacal_core extracted with wire resistance as well as capacitance, every corner |
 | signoff/lentacal_core.toml | analog | the drawn core: DRC (the kit's KLayout deck), LVS, extraction, its own row (benches/core.sp), the planted layout fault |
 
 ## Files
@@ -137,10 +138,10 @@ signoff/lentacal.toml today; signoff/lentacal_core.toml ends SIGNOFF PASS.
 |---|---|
 | xschem/ | the four leaf cells, one block a file, with each device's current and the reason for its size |
 | spice/ | lentacal_core.spice and lentacal.spice (hand-written hierarchy); lentacal_core_est.spice, the core with estimated wire loads for the schematic runs |
-| layout/ | lentacal_core.tcl (the drawn core), rules.tcl (LU.b and wide-metal spacing), plot.tcl (the layout PNG) |
+| layout/ | lentacal_core.tcl (the drawn core), bias_lines.tcl (the bias lines' geometry, drawn by the script and read by tcl/wires.tcl), rules.tcl (LU.b and wide-metal spacing), plot.tcl (the layout PNG) |
 | model/ | lentacal_model.sv (the model), lentacal_model_tb.sv (its self-checking bench), lentacal_model_measure.sv (gain, IIP3 and the sweep), fit.tcl (the model bench), run.tcl (runs the bench and the bad-file cases) |
-| benches/ | env.sp (the bench environment), core_env.sp (the core alone, for the model's block runs), rf.tcl, tone.tcl and sweep.tcl (command benches that run the trim procedure), startup.sp, startup_late.sp, trim_step.sp, outdc.sp, bias.sp, core.sp, gamma.sp |
-| tcl/ | trim.tcl (the trim procedure), measure.tcl, bench.tcl, crossings.tcl, linearity.tcl, datasheet.tcl, plot.tcl (PNG charts) |
+| benches/ | env.sp (the bench environment), core_env.sp (the core alone, for the model's block runs), rf.tcl, rf_held.tcl, rf_wires.tcl, tone.tcl, sweep.tcl and window.tcl (command benches that run the trim procedure), startup.sp, startup_late.sp, trim_step.sp, outdc.sp, bias.sp, core.sp, gamma.sp, resistors.sp |
+| tcl/ | trim.tcl (the trim procedure), measure.tcl, bench.tcl, wires.tcl (the bias lines' resistance), crossings.tcl, linearity.tcl, datasheet.tcl, plot.tcl (PNG charts) |
 | tests/ | tcltest suites (`tclsh tests/all.tcl`), their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the two configurations, the locked limits and pending |
-| doc/ | datasheet.md, design-notes.md, design_review.rst, plots/ (written by `make datasheet` and `make plots`) |
+| signoff/ | the three configurations, the locked limits and pending |
+| doc/ | datasheet.md, design-notes.md, design_review.rst, attempts/ (the gain rows' attempt records and the ceiling analysis), plots/ (written by `make datasheet` and `make plots`) |
