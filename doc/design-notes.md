@@ -4,6 +4,13 @@
 
 | run | what was run | netlist |
 |---|---|---|
+| S4 | `signoff run signoff/lentacal.toml` on the tree of the commit that adds this line, 2026-12-24: every bench of S3 with rf_held, rf_wires, the start-up decks at IREF 5 and 20 uA and 30 samples at every corner | extracted core (capacitance only) with the schematic bias; rf_schematic and the decks on the schematic |
+| P1 | `signoff run signoff/lentacal_rc.toml` on the same tree | the core extracted with wire resistance and capacitance |
+| L2 | `signoff run signoff/lentacal_core.toml` on the same tree | layout |
+| D2 | `make datasheet` on the same tree: the model bench, the sweep, rf and rf_held, the window bench (trim target 40 to 50 ohm), benches/gamma.sp and benches/resistors.sp | extracted core with the schematic bias; the gamma and resistor decks are kit devices alone |
+| A1, W1 | rf and rf_schematic on the commit that adopts G1, and the window bench on the tree before the K3 and C5 bias (doc/attempts/) | extracted and schematic |
+| R1 | rf_schematic at the four corners on a scratch copy with rfmode = 1 on M_CG, M_SRC, M_BLD, M_CSN and M_CSP, one device at a time at tt, and once with the kit's RF card copied with rgo = 0; tree before K3 and C5, not kept | schematic |
+| K1 to K3, C1 to C5 | scratch copies with lentacal_bias changed (the third round's attempts below) | extracted and schematic |
 | S3 | `signoff run signoff/lentacal.toml` on the tree of the commit that adds the model, 2026-12-24: S2's benches and the model bench at the four corners. The circuit is S2's, and every figure of S2 below was read again from S3 unchanged | as S2; the model bench's block runs use the extracted core |
 | M1 | `make linearity` on the same tree: the model bench at the four corners, then the fitted model in Icarus over -50 to -5 dBm | model |
 | D1 | `make datasheet` on the same tree: the sweep bench (benches/sweep.tcl, 1.5 to 3.5 GHz and Re(Zin) at every code) at the four corners and benches/gamma.sp at tt | extracted core with the schematic bias; the gamma deck is kit devices alone |
@@ -176,6 +183,65 @@ Run M1: `make linearity` (2026-12-24, model fitted on the extracted core).
 | slow_hot | 13 | 8.92 dB | 8.83 dB | 7.93 dB | -10.0 dBm | -0.3 dBm | -0.3 dBm |
 | fast_hot | 5 | 9.30 dB | 9.24 dB | 8.74 dB | -7.6 dBm | 2.0 dBm | 2.0 dBm |
 <!-- end of linearity table -->
+
+## One trim at test
+
+The code is found at 27 C and 1.2 V on the corner's own process and resistor models and held
+at the corner (rf_held, run S4, extracted core). The codes found at each corner are 12, 18,
+17 and 7 at tt, slow_cold, slow_hot and fast_hot; the held codes at the three other
+corners are 17, 17 and 8. Held, Re(Zin) reads 46.8, 45.9 and 45.4 ohm, NF 4.30, 5.37 and
+5.41 dB, balance -0.06, -0.01 and -0.70 dB. The datasheet gives the whole table (run D2).
+No code-offset table against temperature is needed.
+
+## Bias wiring
+
+layout/bias_lines.tcl holds the three bias lines from the core's edge to the gate bars;
+tcl/wires.tcl sums their resistance with the kit's high-corner sheet and via figures
+(Magic's extraction rules) and rf_wires puts it between the bias generator and the core.
+Run S4: VB_CS 6.9 ohm, VG_CG 8.1 ohm, VB_BLD 5.3 ohm. With them, NF moves by at most
+0.012 dB and the balance by at most 0.02 dB at any corner against the rf rows; the trim
+lands on the same codes. Before the gate-bar MIMs, 60 to 79 ohm of 0.4 um Metal4 took NF to
+5.85 dB at the hot corners (failure 31).
+
+## Wire resistance on the RF path
+
+The capacitance-only extraction is the sign-off's; signoff/lentacal_rc.toml runs the rf
+rows on the RC extraction as rows of the project's own (run P1): NF 4.88, 4.40, 5.50 and
+5.51 dB, Re(Zin) 45.6 to 46.1 ohm, balance -0.48, -0.08, and -0.92 dB at fast_hot. Against
+run S4 the wiring adds 0.06 to 0.13 dB of NF and moves the balance by up to -0.3 dB. The
+RF nets' series resistance after the redraw (failure 33): X 0.65 ohm to the M_CG sources
+(9.3 ohm before), VG_CG 4.1 ohm to the gates, CGD 1.4 ohm from M_CG to C_A, CSD 5.1 and
+2.3 ohm from M_CSN and M_CSP to C_B, GN 4.1 ohm, GP 1.9 ohm.
+
+## Gate resistance and rfmode
+
+The rows run the kit's MOS models at rfmode = 0. Run R1 switched rfmode = 1 (the kit's RF
+card: NQS, a gate sheet of 3 ohm/sq for NMOS and 20 ohm/sq for PMOS, rgo of 40 and 22 ohm,
+bulk, well and junction networks, shifted capacitances) on the five RF devices:
+
+| case | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| rfmode = 0, NF / code / balance | 4.82 dB / 15 / -0.11 dB | 4.35 dB / 24 / +0.30 dB | 5.43 dB / 14 / +0.24 dB | 5.40 dB / 7 / -0.76 dB |
+| rfmode = 1 on all five | 5.97 dB / 18 / -0.49 dB | 5.37 dB / 29 / -0.06 dB | 6.57 dB / 16 / -0.31 dB | 6.68 dB / 9 / -1.15 dB |
+| rfmode = 1, rgo = 0 | 5.40 dB / 15 / -0.35 dB | 4.83 dB / 25 / +0.03 dB | 6.03 dB / 15 / -0.10 dB | 6.09 dB / 7 / -0.93 dB |
+
+One device at a time at tt, NF reads 4.86 dB (M_CG, whose RF card also takes 47 fF off
+RFIN and moves the code to 22), 5.10 dB (M_SRC), 4.93 dB (M_BLD), 5.33 dB (M_CSN) and
+5.06 dB (M_CSP). At 2.44 GHz a 48/0.13 um NMOS of 24 fingers shows 44.4 ohm in series with
+its gate at rfmode = 1 (4.4 ohm with rgo = 0) against 2.1 ohm at rfmode = 0: rgo is not
+divided by the finger count. The plan had estimated 0.02 to 0.05 dB. It stays open in
+signoff/pending (rfmode): the extracted netlists do not carry rfmode, and whether the kit's
+RF card holds for devices of 24 to 36 fingers is not settled here.
+
+## R1 and RV over temperature
+
+benches/resistors.sp (run D2, tt): an R1 unit (2 x 1.5 um) reads 229.0, 228.8 and 229.1 ohm
+at -20, 27 and 85 C, 16.0, 15.3 and 14.4 % of it contact; RV (0.5 x 104 um) reads 52.58,
+52.95 and 53.54 kohm, 0.3 % contact. The contacts' -950 ppm/K cancels the sheet's
++170 ppm/K in R1 but not in RV, so R1/RV falls 1.8 % from -20 to 85 C. rf_schematic at tt
+with the code trimmed at each temperature (before K3) read the R1 drop 0.427 V at -20 C and
+0.472 V at 85 C: the bleed diode's V_SG and the trimmed currents move it, and the ratio's
+drift takes about 8 mV off the rise.
 
 ## Design failures, causes and fixes
 
