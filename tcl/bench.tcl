@@ -90,7 +90,7 @@ proc ::bench::rezin_at {code} {
 }
 
 # the target sits under the window's centre because the match lies close to
-# the capacitance wall; a step of 0.7 to 0.9 ohm keeps 46 ohm 0.5 ohm inside 45
+# the capacitance wall; a step of at most 1.01 ohm (run D2) keeps 46 ohm inside 45
 variable ::bench::trim_target 46.0
 proc ::bench::trim {} {
     variable trim_target

@@ -76,7 +76,7 @@ schematic had underestimated (failure 19).
 
 ## Trim
 
-Trim law I_T = I_unit (12 + code), target 46 ohm, a step of 0.7 to 0.9 ohm (run S2).
+Trim law I_T = I_unit (12 + code), target 46 ohm; Re(Zin) falls by 0.24 to 1.01 ohm a code over codes 4 to 27 (run D2). The table is run S2, before the K3 bias core; the datasheet gives the codes of run D2.
 
 | corner | code, extracted | Re(Zin) at code 14 | Re(Zin) trimmed | code, schematic | Re(Zin) trimmed, schematic |
 |---|---|---|---|---|---|
@@ -178,10 +178,10 @@ Run M1: `make linearity` (2026-12-24, model fitted on the extracted core).
 
 | corner | code | small-signal gain | gain at -20 dBm | gain at -10 dBm | P1dB (input) | IIP3 at -30 dBm | IIP3 at -20 dBm |
 |---|---|---|---|---|---|---|---|
-| tt | 14 | 9.87 dB | 9.79 dB | 9.09 dB | -9.0 dBm | 0.6 dBm | 0.6 dBm |
-| slow_cold | 25 | 10.03 dB | 9.91 dB | 8.67 dB | -11.3 dBm | -1.6 dBm | -1.6 dBm |
-| slow_hot | 13 | 8.92 dB | 8.83 dB | 7.93 dB | -10.0 dBm | -0.3 dBm | -0.3 dBm |
-| fast_hot | 5 | 9.30 dB | 9.24 dB | 8.74 dB | -7.6 dBm | 2.0 dBm | 2.0 dBm |
+| tt | 12 | 9.78 dB | 9.70 dB | 8.97 dB | -9.2 dBm | 0.5 dBm | 0.5 dBm |
+| slow_cold | 18 | 9.91 dB | 9.77 dB | 8.41 dB | -11.7 dBm | -2.0 dBm | -2.0 dBm |
+| slow_hot | 17 | 9.41 dB | 9.30 dB | 8.24 dB | -10.7 dBm | -1.0 dBm | -1.0 dBm |
+| fast_hot | 7 | 9.32 dB | 9.27 dB | 8.79 dB | -7.4 dBm | 2.3 dBm | 2.3 dBm |
 <!-- end of linearity table -->
 
 ## One trim at test
