@@ -46,61 +46,64 @@ the logic fault) do not apply.
 
 ## Results
 
-Run S3 is `signoff run signoff/lentacal.toml` on the tree of the commit that adds the model
-(2026-12-24). "Extracted" is the drawn lentacal_core extracted by Magic (capacitance only)
-with the bias generator on its schematic; "schematic" is every block from its schematic,
-with the estimated wire loads of spice/lentacal_core_est.spice (the rf_schematic bench);
+Run S4 is `signoff run signoff/lentacal.toml` on the tree of the commit that adds this table
+(2026-12-24); P1 is `signoff run signoff/lentacal_rc.toml` and D2 `make datasheet` on the
+same tree. "Extracted" is the drawn lentacal_core extracted by Magic (capacitance only, or
+with wire resistance in P1) with the bias generator on its schematic; "schematic" is every
+block from its schematic with the estimated wire loads of spice/lentacal_core_est.spice;
 "model" is the SystemVerilog model fitted at the corner from block runs of the extracted
-core (the model bench). Corners: tt; slow_cold (ss, 1.08 V, -20 C); slow_hot (ss, 1.08 V,
-85 C); fast_hot (ff, 1.32 V, 85 C), passives at their matching extremes. The schematic
-columns are from the rf_schematic bench of the same run.
+core. Corners: tt; slow_cold (ss, 1.08 V, -20 C); slow_hot (ss, 1.08 V, 85 C); fast_hot
+(ff, 1.32 V, 85 C), passives at their matching extremes.
 
-| row (lentacal specification) | limit | extracted, tt | extracted, worst | schematic, tt | schematic, worst | model, tt | model, worst | state |
-|---|---|---|---|---|---|---|---|---|
-| NF at 2.44 GHz, after trim (section 4) | <= 5.5 dB | 4.85 dB | 5.44 dB, fast_hot | 4.83 dB | 5.44 dB, slow_hot | 4.85 dB | 5.44 dB, fast_hot | met |
-| S11, 2.40 to 2.48 GHz (section 4) | <= -8 dB | -15.4 dB | -13.3 dB, slow_hot | -15.9 dB | -12.9 dB, slow_hot | | | met |
-| gain, die pad to mixer (section 4) | >= 10 dB | 9.69 dB | 8.79 dB, slow_hot | 9.87 dB | 8.86 dB, slow_hot | 9.87 dB | 8.92 dB, slow_hot | **missed**, signoff/pending |
-| balance at every corner, nominal (section 4) | within 1 dB, 10 deg | -0.17 dB, -4.5 deg | -0.90 dB fast_hot, -5.1 deg slow_cold | -0.21 dB | -1.12 dB, fast_hot | | | met extracted |
-| balance, 30 mismatch samples at tt (section 4) | within 1 dB, 10 deg | -0.81 to +0.35 dB, -5.3 to -3.9 deg | | | | | | met |
-| trim: Re(Zin) at the found code (section 4) | 45 to 55 ohm | 45.8 ohm | 45.8 to 46.4 ohm | 46.3 ohm | 45.5 to 46.3 ohm | | | met |
-| supply current at typical (section 4) | <= 8 mA | 3.27 mA | | | | | | met |
-| model gain less the transistors' (section 4) | within 0.5 dB | | | | | +0.18 dB | | met |
-| input IP3 (stretch, section 5) | >= -10 dBm | | | | | 0.65 dBm | -1.65 dBm, slow_cold | met |
-| NF at typical (stretch, section 5) | <= 4.0 dB | 4.85 dB | | | | | | missed |
-| the 2.44 GHz tone, transient (section 8) | >= 10 dB | 9.68 dB | 8.78 dB, slow_hot | | | | | **missed**, signoff/pending |
-| start-up, 100 ns and 10 us ramps, codes 0 and 31 (section 8) | <= 5 us | 1.09 us | 2.46 us, slow_cold | | | | | met |
-| start-up with IREF 2 us late (project's own) | <= 5 us | | 4.50 us, slow_cold | | | | | met |
-| trim code stepped 0 to 31 and back while running, current after 4 us against the new code's operating point (project's own) | 0.98 to 1.02 | 1.000 | 0.999, slow_cold | | | | | met |
-| I_core change, IREF 5 to 20 uA (project's own) | <= 1 % | | 0.0064 %, fast_hot | | | | | met |
-| DC drawn by each output from a 0.6 V mixer (project's own) | <= 100 uA | | 66 uA | | | | | met |
+| row (lentacal specification) | limit | tt | worst | source | state |
+|---|---|---|---|---|---|
+| NF at 2.44 GHz, after trim (section 4) | <= 5.5 dB | 4.80 dB | 5.44 dB, fast_hot | extracted, S4 | met |
+| S11, 2.40 to 2.48 GHz (section 4) | <= -8 dB | -15.3 dB | -14.3 dB, fast_hot | extracted, S4 | met |
+| gain, die pad to mixer (section 4) | >= 10 dB | 9.69 dB | 9.22 dB, fast_hot | extracted, S4 | **missed**, out of reach (doc/attempts/) |
+| balance at every corner, nominal (section 4) | within 1 dB, 10 deg | -0.34 dB, -5.0 deg | -0.62 dB fast_hot, -5.8 deg slow_cold | extracted, S4 | met |
+| balance, 30 mismatch samples at tt (section 4) | within 1 dB, 10 deg | -0.74 to +0.09 dB, -5.4 to -4.5 deg | | extracted, S4 | met |
+| trim: Re(Zin) at the found code (section 4) | 45 to 55 ohm | 46.0 ohm | 45.9 to 46.2 ohm | extracted, S4 | met |
+| trim on schematic transistors (section 4) | 45 to 55 ohm | 46.3 ohm | 45.9 to 46.3 ohm | schematic, S4 | met |
+| supply current at typical (section 4) | <= 8 mA | 3.62 mA | | extracted, S4 | met |
+| model gain less the transistors' (section 4) | within 0.5 dB | +0.10 dB | | model, S4 | met |
+| input IP3 (stretch, section 5) | >= -10 dBm | 0.46 dBm | -2.03 dBm, slow_cold | model, S4 | met |
+| NF at typical (stretch, section 5) | <= 4.0 dB | 4.80 dB | | extracted, S4 | missed |
+| the 2.44 GHz tone, transient (section 8) | >= 10 dB | 9.68 dB | 9.21 dB, fast_hot | extracted, S4 | **missed**, out of reach |
+| start-up, 100 ns and 10 us ramps, codes 0 and 31 (section 8) | <= 5 us | | 1.26 us, slow_cold | schematic, S4 | met |
+| start-up at IREF 5 and 20 uA (project's own) | <= 5 us | | 1.56 us, slow_cold | schematic, S4 | met |
+| start-up with IREF 2 us late, 5, 10 and 20 uA (project's own) | <= 5 us | | 3.59 us, slow_cold | schematic, S4 | met |
+| code found at 27 C and 1.2 V, held: Re(Zin) (project's own) | 45 to 55 ohm | | 45.4 to 46.8 ohm | extracted, S4 | met |
+| held code: NF, balance (project's own) | <= 5.5 dB, within 1 dB | | 5.41 dB, -0.70 dB, fast_hot | extracted, S4 | met |
+| balance, 30 samples at slow_cold, slow_hot, fast_hot (project's own) | within 1 dB, 10 deg | | -1.01 dB, fast_hot sample 25 (2 of 90 outside) | extracted, S4 | **missed**, signoff/pending |
+| NF, 30 samples at slow_cold, slow_hot, fast_hot (project's own) | <= 5.5 dB | | 5.502 dB, fast_hot sample 18 (1 of 90) | extracted, S4 | **missed**, signoff/pending |
+| drawn bias lines' resistance in place: NF, balance, trim (project's own) | <= 5.5 dB, within 1 dB, 45 to 55 ohm | 4.81 dB | 5.45 dB, -0.63 dB, 45.98 to 46.33 ohm | extracted, S4 | met |
+| rf rows with wire resistance: NF (project's own) | <= 5.5 dB | 4.88 dB | 5.51 dB, fast_hot | extracted RC, P1 | **missed**, signoff/pending |
+| rf rows with wire resistance: Re(Zin), balance (project's own) | 45 to 55 ohm, within 1 dB | 45.7 ohm, -0.48 dB | -0.92 dB, fast_hot | extracted RC, P1 | met |
+| trim code stepped 0 to 31 and back while running (project's own) | 0.98 to 1.02 | 1.000 | 1.000 | schematic, S4 | met |
+| I_core change, IREF 5 to 20 uA (project's own) | <= 1 % | | 0.001 %, fast_hot | schematic, S4 | met |
+| DC drawn by each output from a 0.6 V mixer (project's own) | <= 100 uA | 60 uA | 66 uA | schematic, S4 | met |
 
-The start-up, IREF, trim-step and output DC figures stand in the first two columns but come
-from the schematic, because their benches run the bias generator and no RF path. Trimmed codes on the extracted core: 14 at tt, 25 at slow_cold, 13 at
-slow_hot, 5 at fast_hot. The model's P1dB is -9.0 dBm at tt and -11.3 dBm at slow_cold
-(run M1, `make linearity`). `signoff run signoff/lentacal_core.toml` (run L1) passes DRC,
-LVS and the core's own row (capacitance at RFIN 687 fF at tt, at most 690 fF); the core is
-531 x 196 um. doc/datasheet.md is the reference for users of the IP; doc/design-notes.md
-holds the stack at each corner, the capacitance budget, the crossings, the noise split, the
-model fit and each design failure; doc/design_review.rst holds the review findings and what
-guards each. What is not met is listed, with its reason, in signoff/pending.
+The trim finds codes 12, 18, 17 and 7 at tt, slow_cold, slow_hot and fast_hot; the code
+found at 27 C and 1.2 V is 17, 17 and 8 at the other three, and held there it keeps every
+row (the datasheet's held-code table, run D2). `signoff run signoff/lentacal_core.toml`
+(run L2) passes DRC, LVS and the core's own row; the core is 531 x 196 um.
+doc/datasheet.md is the reference for users of the IP; doc/design-notes.md holds the runs,
+the attempts and each design failure; doc/design_review.rst holds the review findings and
+what guards each. What is not met is listed, with its reason, in signoff/pending.
 
 ![layout of lentacal_core](doc/plots/lentacal_core_layout.png)
 
 ## Release
 
-`signoff run --release` on each configuration, on the tree of the commit that adds this
-section (2026-12-24):
+`signoff run --release` on signoff/lentacal_core.toml and signoff/lentacal_rc.toml, on the
+tree of run S4 (2026-12-24). signoff/lentacal.toml was not run with --release on this tree;
+its line gives what run S4 leaves open, which the release bars do not allow:
 
-| configuration | verdict | rows that keep it from passing, with their best figures |
+| configuration | verdict | rows that keep it from passing |
 |---|---|---|
-| signoff/lentacal.toml | SIGNOFF FAIL | gain: 8.79 dB at slow_hot, 9.69 dB at tt (extracted; at least 10 dB). function: 8.78 dB at slow_hot (tone transient, extracted). function_typical: 9.68 dB at tt. Best attempt at slow_hot 9.19 dB extracted (E7, H2), not kept |
+| signoff/lentacal.toml | not run; S4 ends SIGNOFF FAIL before pending is read and OPEN with it | balance_amp_samples_corners and nf_samples_corners (fast_hot samples, project's own), and the open rows of signoff/pending; gain, function and function_typical carry out_of_reach records and may stand |
+| signoff/lentacal_rc.toml | SIGNOFF FAIL | rc_nf, 5.51 dB at fast_hot (project's own) |
 | signoff/lentacal_core.toml | SIGNOFF PASS | none |
-
-The three rows are listed in signoff/pending with their attempts (doc/design-notes.md,
-Gain). Their limits are locked, and a configuration cannot add an out_of_reach record to
-a locked row, so they keep the release from passing. The plan's budgets that are not met
-(bleed sink headroom, stack margins, balance budget, crossings) are the project's own rows
-in signoff/pending and do not gate the release.
 
 ## Using it
 
@@ -113,7 +116,7 @@ in signoff/pending and do not gate the release.
     make plots       # doc/plots/lentacal_core_layout.png
     make model       # the model's self-checking Icarus bench and its bad-file cases
     make linearity   # the model bench at the four corners, then the model from -50 to -5 dBm; table into doc/design-notes.md
-    make datasheet   # after make signoff: make linearity, the sweep and gamma benches, then doc/plots/*.png and the tables of doc/datasheet.md
+    make datasheet   # after make signoff: make linearity, the sweep, rf_held, window, gamma and resistor benches, then doc/plots/*.png and the tables of doc/datasheet.md
 
 CI runs `bash .ci/run`, which checks the tools, prints signoff/pending and calls
 `make test`.
