@@ -101,7 +101,7 @@ its line gives what run S4 leaves open, which the release bars do not allow:
 
 | configuration | verdict | rows that keep it from passing |
 |---|---|---|
-| signoff/lentacal.toml | not run; S4 ends SIGNOFF FAIL before pending is read and OPEN with it | balance_amp_samples_corners and nf_samples_corners (fast_hot samples, project's own), and the open rows of signoff/pending; gain, function and function_typical carry out_of_reach records and may stand |
+| signoff/lentacal.toml | not run with --release; plain `signoff run` ends SIGNOFF OPEN (CI, this tree) | balance_amp_samples_corners and nf_samples_corners (fast_hot samples, project's own), and the open rows of signoff/pending; gain, function and function_typical carry out_of_reach records and may stand |
 | signoff/lentacal_rc.toml | SIGNOFF FAIL | rc_nf, 5.51 dB at fast_hot (project's own) |
 | signoff/lentacal_core.toml | SIGNOFF PASS | none |
 
