@@ -472,6 +472,19 @@ stages at fast_hot, which the CS bias cannot follow without NF. The crossings wi
 passives at ff read worse with C5's steeper law than with the old one (-1.46 against
 -1.00 dB at 1.32 V, 85 C), because the supply, not the code, moves the CS current there.
 
+The fast_hot samples after K3 and C5 were merged (run S4: 2 of 30 outside 1 dB, one at
+5.502 dB of NF) had five more attempts, V1 to V5, on a scratch copy of the S4 tree (rf at
+the four corners, 30 samples at fast_hot, the start-up decks), 2026-12-24. None is merged
+in this tree; V5 is the candidate for the next change.
+
+| attempt | change (each adds to the one before) | nominal balance, tt / slow_cold / slow_hot / fast_hot | fast_hot, 30 samples | result |
+|---|---|---|---|---|
+| V1 | MDCS as four units of M_SRC, VB_CS legs four times the current at L 1u | -0.69, -0.39, -0.19, -0.90 dB | -1.36 to -0.61 dB, NF to 5.457 dB | the codes rose 1 to 3 and the CS law went off centre |
+| V2 | CS law I_f (45 + 5 code), MDCN as six 2 um devices | -0.14, +0.17, +0.23, -0.52 dB | -0.82 to -0.34 dB, NF to 5.498 dB | fast_hot nominal just outside 0.5 dB |
+| V3 | the bleed's mirror four times | -0.14, +0.17, +0.24, -0.53 dB | -0.82 to -0.23 dB, NF to 5.491 dB | the start-up decks found no live operating point at slow_cold, code 31, IREF 20 uA |
+| V4 | the bleed's mirror twice, MDCN doubled, CS legs 7.35u/0.7u, switches doubled | -0.02, +0.37, +0.30, -0.47 dB | -0.79 to -0.21 dB, NF to 5.490 dB | every row met |
+| V5 | CS legs 7.4u | -0.05, +0.34, +0.28, -0.49 dB | -0.81 to -0.24 dB (sigma 0.114 dB), NF to 5.486 dB | every row met; gain 0.08 to 0.14 dB lower and nominal NF 5.465 dB at fast_hot, supply current 0.6 mA higher |
+
 ## Where the cells differ from the plan
 
 - C_IN is 8.4 pF, not ~15 pF (failure 18).
