@@ -5,6 +5,7 @@
 | run | what was run | netlist |
 |---|---|---|
 | S4 | `signoff run signoff/lentacal.toml` on the tree of the commit that adds this line, 2026-12-24: every bench of S3 with rf_held, rf_wires, the start-up decks at IREF 5 and 20 uA and 30 samples at every corner | extracted core (capacitance only) with the schematic bias; rf_schematic and the decks on the schematic |
+| X2 | `make crossings` on the same tree: rf_schematic, rf_held, startup, outdc and bias at the seven crossings (table under Crossings) | schematic; rf_held on the extracted core |
 | P1 | `signoff run signoff/lentacal_rc.toml` on the same tree | the core extracted with wire resistance and capacitance |
 | L2 | `signoff run signoff/lentacal_core.toml` on the same tree | layout |
 | D2 | `make datasheet` on the same tree: the model bench, the sweep, rf and rf_held, the window bench (trim target 40 to 50 ohm), benches/gamma.sp and benches/resistors.sp | extracted core with the schematic bias; the gamma and resistor decks are kit devices alone |
