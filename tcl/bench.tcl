@@ -89,12 +89,8 @@ proc ::bench::rezin_at {code} {
     return [::measure::rezin [lindex [::measure::vec $data v(rfin)] 0] [lindex [::measure::vec $data iin] 0]]
 }
 
-# the target sits under the window's centre because the match lies close to
-# the capacitance wall; a step of at most 1.01 ohm (run D2) keeps 46 ohm inside 45
-variable ::bench::trim_target 46.0
 proc ::bench::trim {} {
-    variable trim_target
-    return [::trim::search ::bench::rezin_at -target $trim_target -lo 45.0 -hi 55.0]
+    return [::trim::search ::bench::rezin_at]
 }
 
 # the corner's header at the test temperature and supply: the die's own
