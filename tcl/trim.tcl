@@ -8,7 +8,10 @@ namespace eval ::trim {
 # Re(Zin) falls as the code rises, because I_T = I_unit (12 + code)
 proc ::trim::search {evaluate args} {
     variable nbits
-    set options [dict create -target 50.0 -lo 45.0 -hi 55.0]
+
+    # the target sits under the window's centre because the match lies close to
+    # the capacitance wall; a step of at most 1.01 ohm (run D2) keeps 46 ohm inside 45
+    set options [dict create -target 46.0 -lo 45.0 -hi 55.0]
     if {[llength $args] % 2} { error "options must come in pairs: $args" }
     foreach {name value} $args {
         if {![dict exists $options $name]} { error "unknown option \"$name\" (use -target, -lo, -hi)" }
