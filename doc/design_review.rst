@@ -210,4 +210,6 @@ The round's notes, not counted among the faults:
      - one figure from one run (the sweep of make datasheet) in every document
    * - the datasheet did not say where and at what temperature the trim is run on silicon
      - datasheet, Trim procedure
+   * - the trim procedure's own default target was 50 ohm, not the 46 ohm signed off; called without options it read NF 5.61 dB at fast_hot
+     - default 46 ohm (failure 35); benches call it without options (rows nf, trim); tests/trim.test
 

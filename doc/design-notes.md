@@ -5,6 +5,7 @@
 | run | what was run | netlist |
 |---|---|---|
 | S4 | `signoff run signoff/lentacal.toml` on the tree of the commit that adds this line, 2026-12-24: every bench of S3 with rf_held, rf_wires, the start-up decks at IREF 5 and 20 uA and 30 samples at every corner | extracted core (capacitance only) with the schematic bias; rf_schematic and the decks on the schematic |
+| F1 | `signoff sim signoff/lentacal.toml rf --corner fast_hot --samples 0`, first on a tree whose benches call the trim procedure without options while its default target was 50 ohm, then at fast_hot and tt on the tree that makes 46 ohm the default (failure 35) | extracted core (capacitance only) with the schematic bias |
 | X2 | `make crossings` on the same tree: rf_schematic, rf_held, startup, outdc and bias at the seven crossings (table under Crossings) | schematic; rf_held on the extracted core |
 | P1 | `signoff run signoff/lentacal_rc.toml` on the same tree | the core extracted with wire resistance and capacitance |
 | L2 | `signoff run signoff/lentacal_core.toml` on the same tree | layout |
@@ -378,6 +379,12 @@ drift takes about 8 mV off the rise.
     bleed's 0.831 V below VDD (13.5 fF) and read RFIN against an ideal VSS, where the rf
     bench reads it through the downbonds (22 fF). Fix: the bench takes the bias generator's
     outputs and the downbonds of benches/env.sp.
+35. **The trim procedure's default target.** ::trim::search aimed at 50 ohm unless given
+    -target, and every bench passed -target 46, so the procedure as shipped was not the one
+    signed off. Called without options it found code 3 at fast_hot: 50.0 ohm, NF 5.61 dB,
+    gain 8.07 dB (run F1). Fix: the default target is 46 ohm and the benches call the
+    procedure without options. Code 7 at fast_hot, 46.2 ohm, NF 5.44 dB, gain 9.22 dB, and
+    code 12 at tt, as in run S4 (F1).
 
 ## Gain
 
