@@ -212,4 +212,5 @@ The round's notes, not counted among the faults:
      - datasheet, Trim procedure
    * - the trim procedure's own default target was 50 ohm, not the 46 ohm signed off; called without options it read NF 5.61 dB at fast_hot
      - default 46 ohm (failure 35); benches call it without options (rows nf, trim); tests/trim.test
-
+   * - the datasheet did not name the supply and ground return of its figures, on which the balance at tt depends
+     - datasheet conditions, VSS pin and a note on the VSS inductance; README conditions

@@ -53,7 +53,8 @@ with wire resistance in P1) with the bias generator on its schematic; "schematic
 block from its schematic with the estimated wire loads of spice/lentacal_core_est.spice;
 "model" is the SystemVerilog model fitted at the corner from block runs of the extracted
 core. Corners: tt; slow_cold (ss, 1.08 V, -20 C); slow_hot (ss, 1.08 V, 85 C); fast_hot
-(ff, 1.32 V, 85 C), passives at their matching extremes.
+(ff, 1.32 V, 85 C), passives at their matching extremes. Every bench feeds VDD through 1 nH
+and 0.5 ohm and VSS through 0.2 nH and 0.1 ohm of paddle downbonds to the source's ground.
 
 | row (lentacal specification) | limit | tt | worst | source | state |
 |---|---|---|---|---|---|

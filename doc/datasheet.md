@@ -40,7 +40,7 @@ in Magic. The bias generator stays on its schematic.
 | pin | type | description |
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
-| VSS | supply | ground, through the paddle downbonds |
+| VSS | supply | ground, through the paddle downbonds (0.2 nH and 0.1 ohm in every bench) |
 | RFIN | analog in | the die pad. DC-blocked on die by C_IN (8.4 pF), so the antenna may be DC-grounded |
 | OUTP | analog out | CG side, in phase with RFIN. AC-coupled current into the mixer, with a ~10 kohm DC return to VSS |
 | OUTN | analog out | CS side. AC-coupled as OUTP |
@@ -57,8 +57,9 @@ the OpenROAD flow and the logic fault) do not apply.
 ## Electrical characteristics
 
 Conditions: 50 ohm source at 290 K through a 1 nH bond wire (Q 20) and a 100 fF pad (Q 20),
-mixer load of 150 ohm and 100 fF a side, IREF 10 uA, trim code from the trim procedure at
-each corner. Min and max are taken over the four corners (or the 30 mismatch samples where
+VDD through 1 nH and 0.5 ohm and VSS through 0.2 nH and 0.1 ohm of paddle downbonds to the
+source's ground, mixer load of 150 ohm and 100 fF a side, IREF 10 uA, trim code from the
+trim procedure at each corner. Min and max are taken over the four corners (or the 30 mismatch samples where
 the row says so), and typ is tt.
 
 | corner | process | VDD | temperature | rppd, rhigh, MIM |
@@ -112,6 +113,9 @@ Run S4: `signoff run signoff/lentacal.toml` (2026-12-24); the curves and the tab
 | model gain less the transistors' gain, tt | 0.0952 dB | 0.0952 dB | 0.0952 dB | -0.5 to 0.5 dB | model, S4 |
 | input IP3 per tone, available power (stretch) | -2.03 dBm | 0.455 dBm | 2.25 dBm | >= -10 dBm | model, S4 |
 <!-- end of characteristics -->
+
+The amplitude balance moves with the inductance of the VSS return, so a package with more
+than 0.2 nH needs its own run.
 
 The gain row and the transient gain row are under the specification's 10 dB at every
 corner and are listed as unmet in signoff/pending, with the attempts made in
