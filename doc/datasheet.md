@@ -160,8 +160,8 @@ power on the extracted core. The two-tone IIP3 and the 1 dB compression point fr
 The trim sets every current of the CG bias to I_unit (12 + code), and the CS legs to a law
 of their own, I_f (38 + 6 code). <!-- step: written by tcl/datasheet.tcl -->
 Re(Zin) falls by 0.24 to 1.01 ohm a code over codes 4 to 27 at the four corners (run D2, extracted core).<!-- end of step --> tcl/trim.tcl holds the procedure (::trim::search), which takes a command
-that returns Re(Zin) at a given code. Called without options it aims at 46 ohm and accepts
-45 to 55 ohm, as in every bench and as signed off. Every bench that needs a code runs it on the netlist
+that returns Re(Zin) at a given code. Its defaults are the target below and the window of
+45 to 55 ohm, and every bench that needs a code calls it without options on the netlist
 that it is given, one short .ac run per trial code, as it would run on silicon against a
 measurement of Re(Zin):
 
